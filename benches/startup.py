@@ -1,0 +1,84 @@
+"""Start-up bench: the bias reference after power-down release and after supply ramps, and the
+macro's oscillation and ready flag once each ramp is over."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from iccii_osc import measure, spice  # noqa: E402
+
+HARNESS = spice.ROOT / "benches" / "harness.spice"
+TRIM = ["VT0 t0_src 0 0", "VT1 t1_src 0 0", "VT2 t2_src 0 {vdd}", "VT3 t3_src 0 {vdd}", "VT4 t4_src 0 0"]
+
+
+def simulate(folder, name, supply, pd, stop):
+    body = "\n".join([supply, pd, *TRIM, f".include {HARNESS}"])
+    control = ["save out ready vdd xdut.xbias.ns",
+               f"tran 20n {stop:.4g} 0 50n",
+               f"wrdata {name}.dat v(out) v(ready) v(vdd) v(xdut.xbias.ns)"]
+    spice.run(spice.deck(f"iccii_osc start-up, {name}", body, control), folder, name)
+    return spice.read_wrdata(folder / f"{name}.dat", ["out", "ready", "vdd", "reference"])
+
+
+def reference_start(run, start):
+    """Time from start until the reference current (the voltage on its resistor) is within 10% of final."""
+    final = run["reference"][-1]
+    if final <= 0:
+        raise measure.MeasureError("the reference never started")
+    late = run["time"] >= start
+    below = np.nonzero(run["reference"][late] < 0.9 * final)[0]
+    if below.size == 0:
+        return 0.0
+    reached = measure.crossings(run["time"][late], run["reference"][late], 0.9 * final)
+    reached = reached[reached > run["time"][late][below[-1]] - 1e-12]
+    if reached.size == 0:
+        raise measure.MeasureError("the reference is not within 10% of final at the end")
+    return max(0.0, reached[0] - start)
+
+
+def came_up(run, vdd, name):
+    """Oscillation and a single rise of READY that stays high, after a supply ramp."""
+    problems = []
+    tail = run["time"] >= run["time"][-1] - 100e-6
+    frequency = measure.frequency(run["time"][tail], run["out"][tail])
+    vpp = np.ptp(run["out"][tail])
+    rises, falls = measure.edges_of(run["time"], run["ready"], 0.5 * vdd)
+    if abs(frequency / measure.F_NOMINAL - 1) > 0.35:
+        problems.append(f"{name}: frequency {frequency / 1e3:.1f} kHz")
+    if not 0.1 <= vpp <= 0.5:
+        problems.append(f"{name}: {vpp * 1e3:.0f} mVpp at the end")
+    if rises.size != 1 or falls.size:
+        problems.append(f"{name}: READY rose {rises.size} times and fell {falls.size} times")
+    if rises.size:
+        print(f"note: {name} READY rose at {rises[0] * 1e6:.1f} us, {vpp * 1e3:.0f} mVpp at the end")
+    return problems
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/startup"))
+    _, vdd = spice.corner()
+    problems = []
+
+    # POWER-DOWN RELEASE
+    release = simulate(folder, "release", "VVDD vdd 0 {vdd}",
+                       "VPD pd_src 0 pwl(0 {vdd} 4.9975u {vdd} 5.0025u 0)", 30e-6)
+    print(f"start_us = {reference_start(release, 5e-6) * 1e6:.4f}")
+
+    # SUPPLY RAMPS
+    for name, ramp, stop in (("ramp_10us", 10e-6, 400e-6), ("ramp_1ms", 1e-3, 1.4e-3)):
+        run = simulate(folder, name, f"VVDD vdd 0 pwl(0 0 {ramp:.4g} {{vdd}})", "VPD pd_src 0 0", stop)
+        if name == "ramp_10us":
+            print(f"start_us = {reference_start(run, ramp) * 1e6:.4f}")
+        problems += came_up(run, vdd, name)
+
+    for problem in problems:
+        print(problem, file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
