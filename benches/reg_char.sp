@@ -44,7 +44,7 @@ bcopy gcopy 0 v=v(xreg.hold)
 ecopy dcopy 0 vcm 0 1
 vcopyd dcopy dcopy2 0.005
 vcopys vcm scopy 0
-xcopy dcopy2 gcopy scopy scopy sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xcopy dcopy2 gcopy scopy scopy sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 .save v(amp) v(ampref) v(ready) v(xreg.hold) i(vcopys) i(vddreg) i(vddareg) i(vddcmp) i(vddacmp) i(vvcm) v(vdd)
 .control
