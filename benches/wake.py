@@ -20,14 +20,25 @@ def main():
     # UNTRIMMED FREQUENCY
     short = transient(folder, "untrimmed", trim.NOMINAL_CODE, RELEASE + 150e-6, vdd)
     keep = short["time"] > RELEASE + 50e-6
-    untrimmed = measure.frequency(short["time"][keep], short["out"][keep])
+    try:
+        untrimmed = measure.frequency(short["time"][keep], short["out"][keep])
+    except measure.MeasureError as error:
+        return not_working(f"no oscillation at the nominal code ({error})")
     code = trim.predict(trim.NOMINAL_CODE, untrimmed)
     print(f"freq_khz = {untrimmed / 1e3:.4f}")
     print(f"code = {code}")
 
     # WAKE-UP
     run = transient(folder, "wake", code, RELEASE + 720e-6, vdd)
-    figures = measure.wake(run["time"], run["out"], run["ready"], RELEASE, vdd)
+    try:
+        figures = measure.wake(run["time"], run["out"], run["ready"], RELEASE, vdd)
+    except measure.MeasureError as error:
+        return not_working(f"the wake run gives no settled oscillation ({error})")
+
+    # A part that ends with READY low is unusable whatever its amplitude, mismatch samples included.
+    if run["ready"][-1] < 0.5 * vdd:
+        return not_working("READY is low at the end of the wake run", figures["reasons"])
+
     period = 1.0 / (figures["freq_khz"] * 1e3)
     settled = run["time"] >= run["time"][-1] - 32 * period
     figures["idd_ua"] = float(np.mean(run["ivdd"][settled])) * 1e6
@@ -38,11 +49,14 @@ def main():
         print(f"{name} = {figures[name]:.6g}")
     for reason in figures["reasons"]:
         print(f"note: {reason}")
+    return 0
 
-    # READY must end high, mismatch samples included
-    if run["ready"][-1] < 0.5 * vdd:
-        print("READY is low at the end of the wake run", file=sys.stderr)
-        return 1
+
+def not_working(why, reasons=()):
+    """The macro does not do its job: function_ok is 0 and no other figure of the run is printed."""
+    print("function_ok = 0")
+    for reason in (why, *reasons):
+        print(f"note: {reason}")
     return 0
 
 

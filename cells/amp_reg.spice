@@ -23,22 +23,22 @@ XB2PD pbias pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 XRT VCM tap VSS sky130_fd_pr__res_high_po w=0.35 l=788  $ tap at 0.862 of VCM, 0.15 uA
 XRB tap tapsw VSS sky130_fd_pr__res_high_po w=0.35 l=4912
 XRSW tapsw pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD1A VSS OUT det1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ weak inversion at 30 nA, area for matching
-XD1B VSS OUT det1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XD1C VSS OUT det1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XD1D VSS OUT det1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XD1E VSS OUT det1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XD1A VSS OUT det1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ weak inversion at 30 nA
+XD1B VSS OUT det1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD1C VSS OUT det1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD1D VSS OUT det1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD1E VSS OUT det1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XD1U det1 pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 30 nA, 80 mV of droop a cycle
 XCD1 det1 VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42  $ 3.5 pF
-XD2A VSS NODEB det2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 0.15 pF on NODEB for all five
-XD2B VSS NODEB det2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XD2C VSS NODEB det2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XD2D VSS NODEB det2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XD2E VSS NODEB det2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XD2A VSS NODEB det2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 0.05 pF on NODEB for all five
+XD2B VSS NODEB det2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD2C VSS NODEB det2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD2D VSS NODEB det2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD2E VSS NODEB det2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XD2U det2 pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCD2 det2 VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-XD3A VSS tap rep VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XD3B VSS tap rep VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XD3A VSS tap rep VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD3B VSS tap rep VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XD3U rep pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD1R det1 presetb VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reads no amplitude at the kick
 XD2R det2 presetb VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -48,10 +48,10 @@ XCD3 rep VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * One pair per detector, summed at the loads. Each pair sees about +-delta, and the sum stays odd in it.
 XT1 tail1 IREG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XT2 tail2 IREG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP1A np det1 tail1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 0.1 V overdrive for a wide linear range
-XP1B nn rep tail1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP2A np det2 tail2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP2B nn rep tail2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP1A np det1 tail1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.1 V overdrive for a wide linear range
+XP1B nn rep tail1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2A np det2 tail2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2B nn rep tail2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLDP np np VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XLDN nn nn VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XLDPPD np pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

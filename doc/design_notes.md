@@ -37,9 +37,10 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 ## Benches and measurements
 
 - **Wrong frequency at fast_hot and slow_cold.** OUT sits at 0 V in power-down and jumps to about 1.37 V at release. The first measurement took its crossing level from the extremes of the whole run, so it counted no crossings at all. The level is now the mean over whole periods of the settled end of the run.
+- **A planted fault that crashed instead of failing.** With the reset switches on the wrong phase the core never oscillates, and the wake bench stopped on a measurement error, which signoff does not count as a catch. A run whose oscillation cannot be measured, or that ends with READY low, now prints function_ok = 0 and withholds its other figures, so the function row fails on its value and the amplitude and THD rows fail for want of a figure.
 - **Slow runs at fast_hot.** A wake run at fast_hot takes about 8 minutes, against about 1 minute at tt, because the simulator takes three times as many steps there.
 
 ## Mismatch
 
 - **First mismatch run fails.** The ten fixed-seed samples at tt (`signoff sim signoff/iccii_osc.toml wake --corner tt`) predict codes from 10 to 18. Seven samples settle, at 212.8 to 304.1 mVpp and -46.1 to -31.4 dBc, and three do not settle by the end of the run. Rerunning the first of those three with the inner nodes saved showed node b at 1.645 V and node a at 0.09 V after 20 us. The envelope grew so fast after the kick that the conveyors saturated before the regulator's hold node left the conduction edge, and the core latched. The nominal net excess is only about 7% of G2, so the few percent of beta and alpha spread between the conveyors' pairs and mirrors moves it by a similar amount. The spread of the settled amplitude points at the regulator's detector followers and their replica, whose offsets move the target. Neither is fixed yet. The next steps are larger detector and replica devices, more area in the conveyors' tails and Z mirrors, and a preset that leaves the MOS absorbing part of the excess at the kick, so that the loop does not start three cycles behind the envelope.
-- **First attempt at the amplitude spread.** The detector and replica followers went from W/L = 0.84/1 to 1.68/2 and the error pairs from 0.42/9 to 0.84/18, four times the area at the same W/L, which adds 0.1 pF on node b. The same ten samples then settle at 232.8 to 312.2 mVpp (from 212.8 to 304.1), and the same three still do not settle. The amplitude spread is therefore not set by the detector offsets alone, and the latch-up after the kick is untouched. The amplitude_mismatch and thd_mismatch rows stay open.
+- **First attempt at the amplitude spread.** The detector and replica followers went from W/L = 0.84/1 to 1.68/2 and the error pairs from 0.42/9 to 0.84/18, four times the area at the same W/L, which adds 0.1 pF on node b. The same ten samples then settle at 232.8 to 312.2 mVpp (from 212.8 to 304.1), and the same three still do not settle. The amplitude spread is therefore not set by the detector offsets alone, and the latch-up after the kick is untouched. In the whole sign-off run that followed, THD at fast_hot fell to -35.6 dBc against the -36 dBc limit, so the change was reverted. The amplitude_mismatch and thd_mismatch rows stay open.
