@@ -41,10 +41,38 @@ measurements and wakes in a bounded number of cycles.
 
 ## Results
 
-The table is spec/table.md of the sign-off run that CI makes (`make test` on this commit). Every
-figure comes from the schematic with estimated wire loads; no block is drawn or extracted yet.
+The table is build/signoff/iccii_osc/spec/table.md of the sign-off run that `.ci/run` made in a
+fresh clone of commit f350f16, with an empty HOME. Every figure comes from the schematic with
+estimated wire loads; no block is drawn or extracted yet. The verdict of that run was SIGNOFF OPEN:
+the two mismatch rows and the model row are not met, and each stands in signoff/pending with its
+reason.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole macro oscillates from power-down release and flags ready, typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Whole macro oscillates from power-down release and flags ready, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Frequency error from 100 kHz at the best trim code of each corner | at least -2, at most 2 | -0.5454 | % | slow_cold | -0.5454 | -0.08 | met on the schematic |
+| Untrimmed frequency at the nominal trim code (reported, not bound) | no limit | 97.629 | kHz | tt | 81.394 | 119.78 | measured on the schematic (stretch) |
+| Power-down release to amplitude within 10% of final with ready high | at most 25 | 15.387 | cycles | slow_cold | 8.7419 | 15.387 | met on the schematic |
+| Steady output amplitude, peak to peak | at least 255, at most 345 | 320.06 | mV | fast_hot | 299.49 | 320.06 | met on the schematic |
+| Steady output amplitude, peak to peak, mismatch run | at least 255, at most 345 |  | mV |  |  |  | not measured |
+| THD over 32 settled cycles | at most -36 | -39.22 | dBc | fast_hot | -43.065 | -39.22 | met on the schematic |
+| THD over 32 settled cycles, mismatch run | at most -36 |  | dBc |  |  |  | not measured |
+| THD over 32 settled cycles, stretch goal | at most -46 | -39.22 | dBc | fast_hot | -43.065 | -39.22 | missed on the schematic (stretch) |
+| Active supply current | at most 70 | 53.097 | uA | tt | 53.097 | 53.097 | met on the schematic |
+| Power-down current drawn from VDD and VCM together | at most 100 | 7.5589 | nA | fast_hot | 7.5589 | 7.5589 | met on the schematic |
+| Power-down current drawn from VDD and VCM together, stretch goal | at most 20 | 7.5589 | nA | fast_hot | 7.5589 | 7.5589 | met on the schematic (stretch) |
+| Phase margin of each feedback loop with its real load | at least 45 | 75.727 | deg | fast_hot | 75.727 | 90.403 | met on the schematic |
+| Bias reference start-up after power-down release and after a supply ramp | at most 10 | 0.0778 | us | slow_cold | 0 | 0.0778 | met on the schematic |
+| Model wake-up cycle count against transistors | at least -15, at most 15 |  | % |  |  |  | not measured |
+
+In the mismatch run at tt, 5 of the 10 samples end with no settled oscillation or with READY low
+and print no amplitude, and the other 5 give 212.8 to 304.1 mVpp and -46.1 to -40.0 dBc. The
+design notes say what is known of the cause.
+
+![Wake-up at tt](doc/wake_tt.png)
+
+The plot is `make wake-plot` at tt and code 12, from the schematic.
 
 The open items, with their reasons, are in signoff/pending, which CI prints.
 
@@ -65,9 +93,11 @@ command installed on this machine. signoff runs the benches at each corner and i
 mismatch run and holds each figure to the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off.
 
-One wake run (the 720 us transient after release, with the 150 us untrimmed run before it) took
-RUN_TIME of CPU time on one thread at tt (WAKE_RUN). A whole `signoff run` took CI_TIME of wall
-time on 8 cores (CI_RUN).
+The wake bench at tt (the 150 us untrimmed run and the 720 us wake run, one thread) took 56 s of
+CPU time with the first cut of the conveyor and regulator, and the 300 us run of `make wake-plot`
+takes 30 s. At fast_hot the same wake bench takes about 8 minutes, because the simulator takes
+three times as many steps there. The whole `.ci/run` of commit f350f16 took 6 min 17 s of wall time
+and 26 CPU-minutes on 8 cores.
 
 ## Layout of the repository
 

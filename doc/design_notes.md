@@ -19,6 +19,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **37 degrees of margin with the output load.** Miller compensation with a nulling resistor could not hold 45 degrees at every corner. The 290 fF capacitor now returns to the load cascode's source, which gives 54.9 degrees at fast_hot (benches/stab.sp).
 - **Power-down leakage.** Pulling the mirror-load and output gates to VDD in power-down leaked 5.8 nA at fast_hot. Those pull-ups were removed. X and Z stay isolated because every cascode gate that faces them goes to VDD.
 - **Tail headroom at slow_cold.** With Y at 0.63 V the tail sources keep 171 mV, about 2.7 times their saturation voltage, and the follower still reaches the full 0.63 to 1.07 V span (benches/iccii_char.sp at slow_cold). No change was needed.
+- **Z output conductance.** benches/iccii_char.sp gives 0.038 uS at tt, 0.036 uS at slow_cold and 0.047 uS at fast_hot, the worst of Z at 0.63, 0.85 and 1.07 V, so each Z output takes about 0.3% of G2.
 - **Still open.** The follower's phase lag at 100 kHz is 1.85 degrees at slow_cold against the 1.5 degrees we aimed at, beta is 0.978 at fast_hot, and the cell's own distortion is -43 to -45 dBc.
 
 ## amp_reg and ready_cmp
@@ -27,7 +28,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Detectors read a huge amplitude at the kick.** Their capacitors were discharged after power-down. They are pulled to VDDA during the preset.
 - **Model check failure at ss.** W = 0.42 um with L = 20 um stops ngspice at ss (Pclm negative). Those devices have L = 15 um.
 - **No headroom in the error amplifier at slow_cold.** A pfet_01v8 needs a Vsg of about 1.15 V at 125 nA there. Every analog PMOS of the two cells is a pfet_01v8_lvt.
-- **AMP 12 to 26 mV off VCM at the settled point.** The AMP and hold branches worked at different drain voltages. AMP is now compared with AMPREF, a buffered copy of the zero node, and a +8 mV offset in the regulator with -8 mV in the comparator moved READY's rise by 0.1 cycle in the behavioural-core run.
+- **AMP 12 to 26 mV off VCM at the settled point.** The AMP and hold branches worked at different drain voltages. AMP is now compared with AMPREF, a buffered copy of the zero node, and a +8 mV offset in the regulator with -8 mV in the comparator moved READY's rise by 0.1 cycle in a scratch run with behavioural conveyors, which is not kept in the project.
 - **Ringing.** Returning the AMP resistor straight to the hold capacitor tripled the integrator gain and the loop rang. The follower above replaced it.
 - **Uneven copies.** Scaled widths did not give the intended current ratios. The cells now repeat unit devices.
 - **Power-down leakage of 22 nA and 171 nA at fast_hot.** pfet_01v8 at L = 0.15 um leaks about 57 nA per um there. Every pfet_01v8 has L of at least 0.5 um, and the whole macro draws 7.6 nA in power-down at fast_hot (pd bench).
@@ -44,3 +45,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 - **First mismatch run fails.** The ten fixed-seed samples at tt (`signoff sim signoff/iccii_osc.toml wake --corner tt`) predict codes from 10 to 18. Seven samples settle, at 212.8 to 304.1 mVpp and -46.1 to -31.4 dBc, and three do not settle by the end of the run. Rerunning the first of those three with the inner nodes saved showed node b at 1.645 V and node a at 0.09 V after 20 us. The envelope grew so fast after the kick that the conveyors saturated before the regulator's hold node left the conduction edge, and the core latched. The nominal net excess is only about 7% of G2, so the few percent of beta and alpha spread between the conveyors' pairs and mirrors moves it by a similar amount. The spread of the settled amplitude points at the regulator's detector followers and their replica, whose offsets move the target. Neither is fixed yet. The next steps are larger detector and replica devices, more area in the conveyors' tails and Z mirrors, and a preset that leaves the MOS absorbing part of the excess at the kick, so that the loop does not start three cycles behind the envelope.
 - **First attempt at the amplitude spread.** The detector and replica followers went from W/L = 0.84/1 to 1.68/2 and the error pairs from 0.42/9 to 0.84/18, four times the area at the same W/L, which adds 0.1 pF on node b. The same ten samples then settle at 232.8 to 312.2 mVpp (from 212.8 to 304.1), and the same three still do not settle. The amplitude spread is therefore not set by the detector offsets alone, and the latch-up after the kick is untouched. In the whole sign-off run that followed, THD at fast_hot fell to -35.6 dBc against the -36 dBc limit, so the change was reverted. The amplitude_mismatch and thd_mismatch rows stay open.
+
+## Crossings
+
+`make crossings` was run once outside CI. Trim with slow transistors and high passives at 85 C finds code 30 and +0.13%, and with fast transistors and low passives at -40 C it finds code 2 and -0.28%, so the widened bank covers both passive extremes at the other temperature. The wake bench at fast_hot with VDD at 1.62 V meets every row (8.4 cycles, 318 mVpp, -37.4 dBc). Slow transistors with low passives and fast transistors with high passives were not run for the whole macro, because the corner's passives cannot be changed from the command line.
