@@ -96,8 +96,8 @@ def test_wake_ready_later_than_band():
 
 
 def test_wake_band_later_than_ready():
-    # the envelope enters the 10% band at about 16 us x ln(5) = 25.8 us, READY rises at 40 us,
-    # then with a slower envelope READY (at 40 us) comes before band entry (about 80 us)
+    # with a 50 us envelope the band is entered for good 50 us x ln(5) = 80 us after release,
+    # so READY at 100 us sets the figure in the first case and band entry in the second
     time, out, ready = wake_case(ready_at=100e-6, envelope_tau=50e-6)
     slow = measure.wake(time, out, ready, 1e-6, 1.8)
     entry = 50e-6 * np.log(5)
