@@ -49,7 +49,7 @@ XFS fsrc pref VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.
 XFP filt winb fsrc VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFN filt winb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFPD filt PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCFL filt VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6  $ 4 pF, the window must hold about four periods
+XCFL filt VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6  $ 4 pF
 
 * OUTPUT
 XOI1 filtb filt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel limits crowbar on the slow edge
