@@ -317,11 +317,11 @@ def core(params):
     pick = upper[np.argmax(roots[upper].real)]
     root = roots[pick] * OMEGA_REFERENCE
     mode = vectors[:, pick]
-    return {"frequency_hz": root.imag / (2 * math.pi),
-            "sigma": root.real,
-            "excess": 2 * root.real * (p["c2"] + p["node_a_capacitance"]) / p["g2"],
-            "growth_per_cycle": math.exp(2 * math.pi * root.real / root.imag) - 1,
-            "node_a_per_out": abs(mode[0]) / abs(mode[4])}
+    return {"frequency_hz": float(root.imag) / (2 * math.pi),
+            "sigma": float(root.real),
+            "excess": 2 * float(root.real) * (p["c2"] + p["node_a_capacitance"]) / p["g2"],
+            "growth_per_cycle": math.expm1(2 * math.pi * root.real / root.imag),
+            "node_a_per_out": float(abs(mode[UNKNOWNS.index("a")]) / abs(mode[UNKNOWNS.index("out")]))}
 
 
 # AMPLITUDE LOOP
@@ -436,8 +436,8 @@ def loop_margin(params):
     magnitude = np.log(np.abs(gain[i - 1:i + 1]))
     share = magnitude[0] / (magnitude[0] - magnitude[1])
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    return {"phase_margin_deg": 180 + phase[i - 1] + share * (phase[i] - phase[i - 1]),
-            "crossover_hz": frequency[i - 1] * (frequency[i] / frequency[i - 1]) ** share,
+    return {"phase_margin_deg": float(180 + phase[i - 1] + share * (phase[i] - phase[i - 1])),
+            "crossover_hz": float(frequency[i - 1] * (frequency[i] / frequency[i - 1]) ** share),
             "settled_mos_share": conductance / p["g2"],
             "settled_gate_v": gate,
             "detector_time_s": detector_time}
@@ -453,7 +453,7 @@ def run(regulator):
         raise ValueError(f"the run needs {steps} steps, more than max_steps ({p['max_steps']:.0f})")
     fastest = min(p["zero_resistance"] * regulator.hold_capacitance, p["amp_time_constant"], p["detector_attack"])
     if h > 0.2 * fastest:
-        raise ValueError(f"parameter time_step must be under a fifth of the loop's fastest time constant ({fastest:.3g} s)")
+        raise ValueError(f"parameter time_step must be under a fifth of the loop's fastest time ({fastest:.3g} s)")
     preset = regulator.gate_for(p["preset_share"] * p["g2"], "the preset conductance")
     armed_at = p["kick_delay"] + p["arm_delay"]
 
@@ -545,7 +545,7 @@ def wake(params):
     return {"wake_cycles": cycles,
             "vpp_mv": final * 1e3,
             "freq_khz": frequency / 1e3,
-            "overshoot_pct": (half_vpp.max() / final - 1) * 100,
+            "overshoot_pct": float(half_vpp.max() / final - 1) * 100,
             "settle_us": settle * 1e6,
             "ready_us": rises[0] * 1e6 if rises else float("nan"),
             "kick_growth_per_cycle": math.expm1(2 * math.pi * regulator.growth(kick) / regulator.omega_at(kick)),
