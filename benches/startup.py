@@ -41,7 +41,8 @@ def reference_start(run, start):
 
 
 def came_up(run, vdd, name):
-    """Oscillation and a single rise of READY that stays high, after a supply ramp."""
+    """Oscillation at the end of a supply ramp's run, and READY's edges over the whole run: a single
+    rise that stays high prints ramp_ready_edges = 1."""
     problems = []
     tail = run["time"] >= run["time"][-1] - 100e-6
     frequency = measure.frequency(run["time"][tail], run["out"][tail])
@@ -51,10 +52,12 @@ def came_up(run, vdd, name):
         problems.append(f"{name}: frequency {frequency / 1e3:.1f} kHz")
     if not 0.1 <= vpp <= 0.5:
         problems.append(f"{name}: {vpp * 1e3:.0f} mVpp at the end")
-    if rises.size != 1 or falls.size:
-        problems.append(f"{name}: READY rose {rises.size} times and fell {falls.size} times")
-    if rises.size:
-        print(f"note: {name} READY rose at {rises[0] * 1e6:.1f} us, {vpp * 1e3:.0f} mVpp at the end")
+    print(f"ramp_ready_edges = {rises.size + falls.size}")
+    for edge, kind in sorted([(time, "rose") for time in rises] + [(time, "fell") for time in falls]):
+        near = np.abs(run["time"] - edge) <= 5e-6
+        print(f"note: {name} READY {kind} at {edge * 1e6:.1f} us, VDD {np.interp(edge, run['time'], run['vdd']):.3f} V, "
+              f"OUT {np.ptp(run['out'][near]) * 1e3:.0f} mVpp around it")
+    print(f"note: {name} ends at {vpp * 1e3:.0f} mVpp")
     return problems
 
 

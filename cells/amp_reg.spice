@@ -53,105 +53,111 @@ XB2PD pbias pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 
 * DETECTOR BIAS
 XBDN pdet IREG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 30 nA
-XPB01 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ twelve units of 2.5 nA
-XPB02 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB03 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB04 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB05 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB06 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB07 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB08 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB09 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB10 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB11 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB12 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB01 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twelve units of 2.5 nA
+XPB02 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB03 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB04 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB05 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB06 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB07 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB08 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB09 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB10 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB11 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB12 pdet pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBDP ndet pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 30 nA
-XNB01 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ twelve units of 2.5 nA
-XNB02 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB03 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB04 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB05 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB06 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB07 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB08 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB09 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB10 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB11 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB12 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB01 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twelve units of 2.5 nA
+XNB02 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB03 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB04 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB05 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB06 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB07 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB08 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB09 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB10 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB11 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB12 ndet ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * DETECTORS
 * Peak and valley of OUT, each held on 0.63 pF and discharged by one 2.5 nA unit, about 40 mV a period
 * at tt and 17 mV at slow_cold. A weak-inversion follower settles to a smaller amplitude in about
 * nUt/droop periods, so a smaller droop lags the amplitude loop by several periods at slow_cold, where it rings.
-XDP VDDA OUT detp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ weak inversion, conducts near the peak only
-XDPS detp ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDP VDDA OUT detp VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion, conducts near the peak only
+XDPS detp ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCDP detp VSS sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7  $ 0.63 pF, a detector lag near one period at slow_cold
 XDPR detp preset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reads no amplitude at the kick
-XDV VSS OUT detl VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDVS detl pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDV VSS OUT detl VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDVS detl pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCDV detl VSS sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
 XDVR detl presetb VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * REPLICA PAIR
 * The followers conduct only near the extremes, at about five times their discharge current
 * (the ratio falls slowly with temperature), so each replica runs at five units.
-XRT VCM taplo VSS sky130_fd_pr__res_high_po w=0.35 l=2012  $ target 0.353 VCM between VCM and the tap
-XRB taplo tapsw VSS sky130_fd_pr__res_high_po w=0.35 l=3688
+XRT VCM taplo VSS sky130_fd_pr__res_high_po w=0.35 l=1994  $ target 0.350 VCM between VCM and the tap
+XRB taplo tapsw VSS sky130_fd_pr__res_high_po w=0.35 l=3706
 XRSW tapsw pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRH VDDA VCM rephi VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRHS1 rephi ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ five units
-XRHS2 rephi ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRHS3 rephi ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRHS4 rephi ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRHS5 rephi ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRH VDDA VCM rephi VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRHS1 rephi ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ five units
+XRHS2 rephi ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRHS3 rephi ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRHS4 rephi ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRHS5 rephi ndet VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCRH rephi VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XRL VSS taplo replo VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRLS1 replo pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ five units, the conduction-weighted current
-XRLS2 replo pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRLS3 replo pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRLS4 replo pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRLS5 replo pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRL VSS taplo replo VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRLS1 replo pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ five units, the conduction-weighted current
+XRLS2 replo pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRLS3 replo pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRLS4 replo pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRLS5 replo pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCRL replo VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XRLR replo presetb VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ERROR TRANSCONDUCTOR
 * The valley pair (NMOS) and the peak pair (PMOS, folded by kp and kn) sum into np and nn. Both see
 * the same shift of OUT's DC level, which cancels in the sum. The source resistors set their gm.
-XNA np detl nsa VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB nn replo nsb VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRDN nsa nsb VSS sky130_fd_pr__res_high_po w=0.35 l=2000  $ 2 MOhm
-XNTA nsa IREG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 62 nA
-XNTB nsb IREG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPA kp detp psa VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB kn rephi psb VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRDP psa psb VSS sky130_fd_pr__res_high_po w=0.35 l=2000
-XPTA psa pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 62 nA
-XPTB psb pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKP kp kp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKPM np kp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKN kn kn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKNM nn kn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLDPA np np VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ two units, so the hold branch carries half
-XLDPB np np VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XLDNA nn nn VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XLDNB nn nn VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Both tails of a pair feed one node that splits through the two resistors, so that the tails'
+* mismatch does not reach the input. The mirror units on np, nn and nmid are 1.5/20 (PMOS) and
+* 2.5/20 (NMOS) because their Vt mismatch sets the hold branch's offset and AMP's. The PMOS units
+* run at a low W/L, where Vt moves their current less and their gates load np less than wider units.
+XNA np detl nsa VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNB nn replo nsb VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRDNA nsa nsum VSS sky130_fd_pr__res_high_po w=0.35 l=1000  $ 2 MOhm between the sources
+XRDNB nsb nsum VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XNTA nsum IREG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 62 nA
+XNTB nsum IREG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPA kp detp psa VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB kn rephi psb VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRDPA psa psum VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRDPB psb psum VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XPTA psum pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 62 nA
+XPTB psum pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP kp kp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKPM np kp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKN kn kn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKNM nn kn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLDPA np np VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ two units, so the hold branch carries half
+XLDPB np np VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLDNA nn nn VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLDNB nn nn VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLDPPD np pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLDNPD nn pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCNA nmid nn VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCNB nmid nn VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCNDA nmid nmid VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XCNDB nmid nmid VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCNA nmid nn VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCNB nmid nn VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCNDA nmid nmid VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XCNDB nmid nmid VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XCNDPD nmid PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XO1P hold np VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XO1N hold nmid VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XO2PA AMP np VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ three copies of the hold branch
-XO2PB AMP np VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XO2PC AMP np VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XO2NA AMP nmid VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XO2NB AMP nmid VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XO2NC AMP nmid VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XO1P hold np VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XO1N hold nmid VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XO2PA AMP np VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ three copies of the hold branch
+XO2PB AMP np VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XO2PC AMP np VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XO2NA AMP nmid VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XO2NB AMP nmid VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XO2NC AMP nmid VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XRA AMP AMPREF VSS sky130_fd_pr__res_high_po w=0.35 l=4000
-XCA AMP VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 16 us with XRA
+XCA AMP VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 8 us with XRA; at 16 us AMP lagged a slow envelope through READY's window
 
 * REFERENCE FOLLOWER
 * FB is tied to AMPREF at the top, and SENSE to RDRAIN, so that a testbench can open either loop.
@@ -192,8 +198,10 @@ XRS zmid zero VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ 40 kOhm
 XMR NODEA hold VCM AMID sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ 9 uS at slow_cold with the gate near VSS
 
 * PRESET
-* Four triode units carry 120 nA from VCM, and the comparator sets their gate so that they drop what
+* Four triode units carry 240 nA from VCM, and the comparator sets their gate so that they drop what
 * a res_high_po drops at the same current. The preset is then a fixed share of G2 at every corner.
+* The drop is 20 mV because the pair's offset reaches several mV: at 10 mV one tt sample held the
+* units fully on and the kicked envelope died.
 * The settled MOS takes about 30% of G2 at slow_cold and code 28, 24% at tt and 7% at fast_hot and
 * code 5, so a 24% preset trims the kick's growth at slow_cold, where the loop is slowest to catch it.
 XMRR1 RDRAIN hold VCM VCM sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ four triode units
@@ -201,15 +209,15 @@ XMRR2 RDRAIN hold VCM VCM sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.34
 XMRR3 RDRAIN hold VCM VCM sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMRR4 RDRAIN hold VCM VCM sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XRDK RDRAIN hpre rdmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRDIA rdmid IREG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two units of 60 nA
-XRDIB rdmid IREG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRDIA rdmid IREG VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two units of 120 nA
+XRDIB rdmid IREG VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRX VCM rres VSS sky130_fd_pr__res_high_po w=0.35 l=82.3  $ four units at 24% of G2
 XRXK rres hpre rxmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRXIA rxmid IREG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRXIB rxmid IREG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRXIA rxmid IREG VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRXIB rxmid IREG VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPTS ptop hpreb VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPT ptail pbias ptop VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ 50 nA
-XPA1 o1 SENSE ptail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 mV of offset against 18 mV
+XPA1 o1 SENSE ptail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPA2 o1m rres ptail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPM1 o1m o1m VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a 0.42 um mirror put 6 mV of offset on one tt sample
 XPM2 o1 o1m VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

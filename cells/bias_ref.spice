@@ -44,10 +44,27 @@ XO4 IREG pg VDDA VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 XO5 ICMP pg VDDA VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SUPPLY DETECTOR
-XRD1 VDDA tap VSS sky130_fd_pr__res_high_po w=0.35 l=2270  $ 0.5 uA divider, on VDDA so it is cut in PD
-XRD2 tap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1330
-XCQP q pg VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.1 uA against the tap device
-XCQN q tap VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ deep weak inversion, trips near 1.3 V at tt and 1.5 V at ss -40 C
+* Two branches on the divider tap compare a unit XCQN1 against eight units XCQN2 that sit XRQS higher.
+* Their currents are equal where XRQS drops UT ln 8, so the tap trips at Vgs + 2 (XRQ/XRQS) UT ln 8,
+* a Vgs that falls with temperature plus a term that rises with it: 1.37 to 1.44 V of VDD over process
+* and -40 to 85 C. Below the trip, and with the mirror or the tap starved, okq stays low.
+XRD1 VDDA tap VSS sky130_fd_pr__res_high_po w=0.35 l=1440  $ 0.5 uA divider, on VDDA so it is cut in PD; tap at 0.6 VDD
+XRD2 tap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2160
+XCQN1 cqd tap cqs VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit; 32 um2 each, as 4/4 units gave 60 mV of trip spread over ten samples
+XCQN2A okq tap cqs2 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ eight units, ln(8) of source drop
+XCQN2B okq tap cqs2 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCQN2C okq tap cqs2 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCQN2D okq tap cqs2 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCQN2E okq tap cqs2 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCQN2F okq tap cqs2 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCQN2G okq tap cqs2 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCQN2H okq tap cqs2 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRQS cqs2 cqs VSS sky130_fd_pr__res_high_po w=0.35 l=300  $ 0.3 MOhm, sets about 0.2 uA a branch at the trip
+XRQ cqs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=590  $ ratio to XRQS sets the temperature balance; 560 gave 1.34 to 1.41 V
+XCQP1 cqd cqd VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low-Vt mirror, so it still conducts at the trip at ss -40 C
+XCQP2 okq cqd VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 32 um2, 2/2 units gave most of the 60 mV spread
+XCQIN q okq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ q is high while the supply is low
+XCQIP q okq VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * START DELAY
 XDLP dly pg VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 0.1 uA, charges only with the reference running

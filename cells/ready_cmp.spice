@@ -9,10 +9,10 @@ XB2PD pref pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 
 * WINDOW THRESHOLDS
 * The source and the sink cancel in AMPREF. READY widens the window by 15 mV on each side.
-XWS thhi pref VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=11 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 45 nA into 1 MOhm
+XWS thhi pref VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=2.65 l=11 ad=0.7685 as=0.7685 pd=5.88 ps=5.88  $ 44 nA into 1 MOhm, 2.65 um wide because at L = 11 the PMOS gives a quarter less than its ratio to XB2
 XRWH thhi AMPREF VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRWL AMPREF thlo VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XWK thlo ICMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=11 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 45 nA, matches XWS
+XWK thlo ICMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=11 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 44 nA, matches XWS
 XHS1 hyss pref VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 15 nA of hysteresis
 XHS2 thhi readyb hyss VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHK1A hyskm ICMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two in series for 15 nA
@@ -21,19 +21,19 @@ XHK2 thlo READY hysk VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 
 * UPPER COMPARATOR
 XTH tailh pref VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPH1 mirh AMP tailh VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPH2 outh thhi tailh VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNH1 mirh mirh VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNH2 outh mirh VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1 mirh AMP tailh VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPH2 outh thhi tailh VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNH1 mirh mirh VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNH2 outh mirh VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XSH1 okhi outh VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSH2 okhi pref VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * LOWER COMPARATOR
 XTL taill pref VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPL1 mirl thlo taill VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPL2 outl AMP taill VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNL1 mirl mirl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNL2 outl mirl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1 mirl thlo taill VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPL2 outl AMP taill VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNL1 mirl mirl VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNL2 outl mirl VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XSL1 oklo outl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSL2 oklo pref VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -137,9 +137,9 @@ were found there. No limit was eased for any of them.
        READY and dropped it, and the design notes called this a latch-up.
      - high
      - The conveyors' alpha spread (V1) took the few percent of excess away. The conveyors
-       now match, the MOS is preset at a share of G2 (V5), and the note is corrected. No
-       sample decays now, but four end with READY low because of AMP's offset against
-       READY's window, which is listed in signoff/pending.
+       now match, the MOS is preset at a share of G2 (V5), the regulator's detectors, error
+       stage and window are sized for their offsets, and the note is corrected. All ten
+       samples now raise READY.
      - wake in the tt mismatch run (amplitude_mismatch and thd_mismatch rows, function_ok of
        every sample)
    * - V3
@@ -164,8 +164,9 @@ were found there. No limit was eased for any of them.
      - medium
      - The hold node is preset so that the MOS takes a fixed share of G2 at the kick, the
        kick waits until the conveyors settle, and the preset comparator's loop is stable
-       (V7). tt and fast_hot now overshoot by 5.7% and 0.8%, but slow_cold (28.7%) and some
-       mismatch samples stay above the 20% we aimed at, which is listed in signoff/pending.
+       (V7). tt and fast_hot now overshoot by 6.1% and 0.8%, but slow_cold (29.1%) and two
+       of the ten mismatch samples (24.2% and 20.7%) stay above the 20% we aimed at, which is
+       listed in signoff/pending.
      - overshoot_pct printed by wake at every corner and mismatch sample
    * - V6
      - With VCM fed through 10 kOhm, the tt wake run decayed to no oscillation, because the
@@ -220,9 +221,11 @@ Review of the revised plan
        at code 0 to 14% at the top code.
      - high
      - Companion conductances on node d switched by T4 and T3, and the preset set from a
-       replica fed by the reference during the BIAS_OK delay.
+       replica fed by the reference during the BIAS_OK delay. After a supply ramp with PD low,
+       BIAS_OK waits for the bias reference's supply detector, which trips at 1.37 to 1.44 V.
      - wake at every corner with overshoot printed; wake at fast_hot and code 0 and at
-       slow_cold and code 31 (``WAKE_CODE``), recorded in the design notes
+       slow_cold and code 31 (``WAKE_CODE``), recorded in the design notes; startup's 1 ms
+       supply ramp (ramp_ready row, missed at fast_hot and listed in signoff/pending)
    * - T3
      - Matching-sized output devices slow the follower, and each follower's lag adds about
        G2*phi of excess.

@@ -392,10 +392,10 @@ PLANS = {
     "bias_ref": {
         "rows": [
             {"kind": "mim", "items": ["XCDL"]},
-            {"kind": "res", "items": ["XRS:6", "XRD1:50", "XRD2:28"]},
+            {"kind": "res", "items": ["XRS:6", "XRD1:32", "XRD2:48", "XRQS:6", "XRQ:12"]},
             {"kind": "n", "items": ["D XMN2A XMN2B XMN2C XMN2D D", "D XMN1 D", "D XSU2 D", "D XMN2E XMN2F XMN2G XMN2H D",
-                                    "XCQN XCQN", "XSU3", "XSUPD", "XVDDAPD", "XFI1", "XMPD2 XDLR XDLN XFN1 XFN2", "XIPD1", "XIPD5"]},
-            {"kind": "p", "items": ["D XMP1 XMP2 XO1 XO2 XO3 XO4 XO5 D", "XCQP", "XDLP", "XSU0", "XSU1",
+                                    "D XCQN2A XCQN2B XCQN2C XCQN2D XCQN1 XCQN2E XCQN2F XCQN2G XCQN2H D", "XCQIN", "XSU3", "XSUPD", "XVDDAPD", "XFI1", "XMPD2 XDLR XDLN XFN1 XFN2", "XIPD1", "XIPD5"]},
+            {"kind": "p", "items": ["D XMP1 XMP2 XO1 XO2 XO3 XO4 XO5 D", "D XCQP1 XCQP2 D", "XCQIP", "XDLP", "XSU0", "XSU1",
                                     "XMPD1", "XFI2", "XFP1 XFP2", "XIPD2", "XIPD6"]},
             {"kind": "p", "items": ["XHDR1:4 XHDR2:4"]},
         ],

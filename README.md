@@ -79,7 +79,7 @@ The open items, with their reasons and best figures, are in signoff/pending, whi
 
 ## Using the macro
 
-The VCM pin carries the signal currents of R2, R3, R4, the trim bank and the triode MOS back to the common-mode source, so its source impedance enters the loop. Wake runs at tt with the VCM source at 1 kOhm, 3 kOhm and 10 kOhm (`signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0 --at rvcm=3000,10000`, on commit ab633fe, before the last change to the regulator's preset loop, and not repeated since) gave:
+The VCM pin carries the signal currents of R2, R3, R4, the trim bank and the triode MOS back to the common-mode source, so its source impedance enters the loop. Wake runs at tt with the VCM source at 1 kOhm, 3 kOhm and 10 kOhm (`signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0 --at rvcm=3000,10000`, on commit ab633fe, before the last changes to the regulator's preset loop and mismatch sizing, and not repeated since) gave:
 
 | VCM source | Wake cycles | Amplitude | THD | function_ok |
 |---|---|---|---|---|
@@ -99,6 +99,8 @@ OUT is the X terminal of the third conveyor, so its load adds to G4 and moves th
 | VCM at 0.90 V | 95.59 kHz | 325.5 mVpp | -44.7 dBc |
 
 The amplitude follows VCM at about 0.38 mVpp per mV. The trim code must be chosen with the real load in place.
+
+With PD low during a supply ramp, the bias reference holds BIAS_OK, and with it the kick, until its supply detector trips, at 1.37 to 1.44 V in a DC sweep of the detector alone at tt, ss and ff at -40 and 85 C. The start-up bench then checks that READY rises once and stays high on a 10 us and a 1 ms ramp at every corner (the project's own ramp_ready row).
 
 ## Running it
 

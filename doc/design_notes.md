@@ -8,7 +8,8 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Model check failure at ss.** A pfet_01v8 of W = 0.42 um and L = 20 um stopped ngspice at ss with "Pclm is not positive". The start-up pull-up is now two devices of L = 8 um in series.
 - **Header leakage.** The 40 um header at L = 0.15 um leaked 1.7 uA at fast_hot. At L = 0.5 um it leaks 15 pA for each 20 um device, and two such devices drop 18 mV at 60 uA at slow_cold.
 - **Logic leakage.** Minimum-length inverters leaked about 100 nA in PD at fast_hot. Every logic device of the macro now has L = 0.5 um, which brings bias_ref to 0.3 nA there.
-- **Supply detector threshold.** The first divider tripped at 1.61 V at slow_cold, with no margin below the 1.62 V supply. The tap ratio was raised, and the detector now trips at 1.26 V (tt) and 1.51 V (slow_cold). At fast_hot it trips at 0.89 V, as soon as the reference itself runs, because the comparator's pull-up is a copy of the reference current. This is low, and the start-up bench's 1 ms ramp shows whether the core still comes up after a kick at that supply.
+- **Supply detector threshold.** The first divider tripped at 1.61 V at slow_cold, with no margin below the 1.62 V supply. The tap ratio was raised, and the detector then tripped at 1.26 V (tt) and 1.51 V (slow_cold), but at fast_hot as soon as the reference itself ran, because the comparator's pull-up was a copy of the reference current: a starved reference read as a good supply.
+- **BIAS_OK at 0.5 V and READY at 1.1 V on a 1 ms supply ramp.** The CI run of commit 57a2b0e made READY rise twice on the start-up bench's 1 ms ramp at fast_hot. Its waveforms, and a rerun that saved the inner nodes, show BIAS_OK following VDD from about 0.5 V, the kick firing at 0.58 V, and READY high for 20 us at 1.14 to 1.18 V while OUT carried 17 to 42 mVpp: the detectors and the replica were both starved, so AMP and AMPREF sat together at 0.17 V inside the window. The oscillator then started from almost nothing at 1.98 V and overshot to 877 mVpp. The detector is now self-biased from the tap: a unit NMOS against eight units that sit on XRQS, with XRQ below both, so that the tap trips at a Vgs plus a multiple of UT ln 8, whose temperature slopes cancel. Its own bench (a DC sweep of VDD, not kept) gave trips of 1.37 to 1.44 V at tt, ss and ff at -40 and 85 C, and 19 mV of spread over ten tt samples once the devices were 8/4 and the lvt mirror 4/8 (4/4 and 2/2 gave 60 mV). A starved mirror or tap leaves its output low, so every failure reads as a low supply. On the ramp, the bias reference alone now raises BIAS_OK at 1.41 V at all three corners, and the macro's kick fires at 1.43 V at fast_hot.
 - **1.3 uA in power-down once drawn.** The start-up node floated in power-down, and n-well leakage let it turn on the start-up device, which pulled 1307 nA at tt from the clamped mirror gate. A pull-down now holds it low in power-down, and the pd bench on the extracted core reads 0.56 nA at slow_cold and 4.72 nA at fast_hot.
 
 ## iccii
@@ -42,13 +43,14 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Uneven copies.** Scaled widths did not give the intended current ratios. The cells now repeat unit devices.
 - **Power-down leakage of 22 nA and 171 nA at fast_hot.** pfet_01v8 at L = 0.15 um leaks about 57 nA per um there. Every pfet_01v8 has L of at least 0.5 um, and the whole macro draws 7.6 nA in power-down at fast_hot (pd bench).
 - **READY rose twice at fast_hot.** With the real conveyors the envelope overshoots by about 35% after the kick and rings for a few cycles. A one-period filter let READY rise one cycle after the kick, while the amplitude passed through the window, and fall again. The filter capacitor is now 4 pF, so the window must hold for about four periods. The fast_hot wake run then passes (function_ok 1, 8.7 cycles), and the tt wake-up grew from 8.5 to 11.4 cycles.
-- **Amplitude target moved with DC offsets.** The first detectors averaged the valleys of OUT and node b against a replica on a VCM tap, so the X offsets and the Z offsets that shift nodes a and b moved the regulated amplitude and READY's window. The detectors now follow the peak and the valley of OUT itself, and the error stage takes their difference, so a DC shift of OUT cancels. The replica followers run at five discharge units, the conduction-weighted current of a follower that conducts only near an extreme. benches/reg_char.sp reads a target of 297.3, 299.8 and 293.6 mVpp at tt, slow_cold and fast_hot.
-- **Overshoot of 31 to 61% after the kick.** The MOS was off at the kick, so the whole excess of about 7% ran for about three cycles before the loop acted. The hold node is now preset so that the MOS takes a fixed share of G2 (24% by design, 30.1%, 19.9% and 21.2% read by benches/reg_char.sp at tt, slow_cold and fast_hot), from four triode units that a comparator holds at the drop of a res_high_po at the same current. The kick waits about 5 us after BIAS_OK, because a kick fired before the conveyors settled was followed by X3's own step, which started the core near 150% of its final amplitude.
+- **READY rose early on a 1 ms supply ramp at fast_hot.** With the supply detector above, the kick fires at 1.43 V while the supply still rises by 0.2 V every 100 us. The envelope first decays, the hold node moves by about 0.1 V while it is small, and as the supply rises the envelope overshoots to 353 mVpp at 1.60 V. Below the supply range the core is slow: wake runs at fast_hot with the supply held (`signoff sim signoff/iccii_osc.toml wake --corner fast_hot --samples 0 --at vdd=1.45,1.55`) decay to about 94 mVpp after the kick and raise READY about 220 us after release at 1.45 V (function_ok 0: the envelope still drifts at the end), and take 12.7 cycles at 1.55 V (298.7 mVpp, -30.1 dBc). AMP, the error current into 4 MOhm and 4 pF (16 us), lags the envelope, so it swept through READY's window for about 30 us, while the filter (80 nA into 4 pF, to an inverter threshold that falls with VDD) needs about 21 us at 1.63 V. READY rose for 12 us with OUT at 337 to 343 mVpp, fell when AMP left the window's low side, and rose for good 60 us later. This is a slow loop transient on a moving supply, neither a decaying envelope at the end nor a latch. AMP's filter is now 8 us (XCA at 2 pF), and the same ramp raises READY once, at 880.6 us and 1.74 V with 306 mVpp around it (startup bench at fast_hot). The wake runs shorten with it, from 10.4 to 9.1 cycles at tt and from 10.5 to 10.0 at fast_hot, with slow_cold unchanged (`signoff sim signoff/iccii_osc.toml wake --corner tt,slow_cold,fast_hot --samples 0`). A 6 pF capacitor in READY's own filter also gave a single rise, but it cost 3.9 cycles at slow_cold (22.2 of the 25 allowed), so it was not kept.
+- **Amplitude target moved with DC offsets.** The first detectors averaged the valleys of OUT and node b against a replica on a VCM tap, so the X offsets and the Z offsets that shift nodes a and b moved the regulated amplitude and READY's window. The detectors now follow the peak and the valley of OUT itself, and the error stage takes their difference, so a DC shift of OUT cancels. The replica followers run at five discharge units, the conduction-weighted current of a follower that conducts only near an extreme. benches/reg_char.sp now reads a target of 300.4, 301.6 and 298.0 mVpp at tt, slow_cold and fast_hot (297.3, 299.8 and 293.6 mVpp before the mismatch sizing below).
+- **Overshoot of 31 to 61% after the kick.** The MOS was off at the kick, so the whole excess of about 7% ran for about three cycles before the loop acted. The hold node is now preset so that the MOS takes a fixed share of G2 (24% by design; benches/reg_char.sp reads 21.7%, 23.1% and 20.9% at tt, slow_cold and fast_hot, against 30.1%, 19.9% and 21.2% before the mismatch sizing), from four triode units that a comparator holds at the drop of a res_high_po at the same current. The kick waits about 5 us after BIAS_OK, because a kick fired before the conveyors settled was followed by X3's own step, which started the core near 150% of its final amplitude.
 - **Ringing at slow_cold.** With the preset, the envelope still overshot by about 37% at slow_cold and rang for several periods. The peak followers discharge by one 2.5 nA unit, so a follower settles to a smaller amplitude in about nUt/droop periods, which lags the loop by several periods at slow_cold, where the MOS's dG/dVg is also largest (about 400% of G2 per volt, against 259% at tt and 105% at fast_hot). The hold capacitors were halved to 0.63 pF, which doubles the droop. Two other attempts were reverted: 5 MOhm of degeneration in the error stage, and a resistor in series with the MOS.
 - **Wake-up away from the best code.** Wake runs forced to a code with WAKE_CODE (`WAKE_CODE=0 signoff sim signoff/iccii_osc.toml wake --corner fast_hot --samples 0`, and code 31 at slow_cold) cover the ends of the bank. fast_hot at code 0 met every row (16.8 cycles, 297.0 mVpp, -36.6 dBc, 21.5% overshoot). slow_cold at code 31 settled at 324.1 mVpp and -44.1 dBc but took 42.7 cycles, with 64.5% of overshoot, so the loop is slowest where the MOS's share and dG/dVg are largest. That code is 9 steps above the code that the slow_cold wake run predicts (22), so no row runs there, but a part trimmed high at the cold end would wake slowly.
 - **H2 of the triode MOS.** The MOS's gate carries about half of node a's swing, which cancels the square-law term of a triode channel. With its n-well on VCM, the body effect is not symmetric, because the node-a end becomes the source whenever node a is above VCM. In a bench of the MOS alone at the slow_cold operating point, its current carried 8.1% of H2 with an exact half-swing gate drive and the well on VCM, and under 0.01% with the well at the midpoint of node a and VCM. R2 is therefore split in two equal halves, and the midpoint biases the MOS's well. In the wake runs, THD at tt went from -42.7 to -52.0 dBc and at fast_hot from -36.9 to -41.3 dBc, while slow_cold went from -34.1 to -32.8 dBc, because a second H2 source there had partly cancelled the first (see iccii, Z mirror headroom).
 - **Preset comparator offset.** Its NMOS mirror at W = 0.42 um put 6 mV of offset on one tt sample, which moved the preset share. The mirror devices are now 2/8.
-- **Preset comparator rang.** benches/reg_stab.sp (double injection) gives the AMPREF follower 99.5 to 114 degrees, but the preset comparator kept only 7.9 degrees at tt, 36.1 at slow_cold and 2.9 at fast_hot. Its pair drives a high-impedance node whose push-pull output integrated straight onto the 20 pF zero node, so two poles sat inside its 418 kHz crossover at tt, and in the wake runs the hold node cycled between 0.33 and 0.66 V at fast_hot with a period of about 2 us until the kick. The bypass of XRZ during the preset now goes through 40 kOhm, which puts a zero under the crossover, and the output devices are twice as long. reg_stab then gives 54.0, 54.6 and 47.0 degrees at tt, slow_cold and fast_hot, and the wake runs improve with it: 9.8, 18.0 and 10.9 cycles (from 12.8, 18.2 and 18.7) and 5.7%, 28.7% and 0.8% of overshoot (from 0.4%, 34.6% and 23.3%). Series resistors of 10 to 300 kOhm were tried, and a capacitor on the pair's output made it worse, because it moved the crossover below the zero.
+- **Preset comparator rang.** benches/reg_stab.sp (double injection) gives the AMPREF follower 99.5 to 114 degrees, but the preset comparator kept only 7.9 degrees at tt, 36.1 at slow_cold and 2.9 at fast_hot. Its pair drives a high-impedance node whose push-pull output integrated straight onto the 20 pF zero node, so two poles sat inside its 418 kHz crossover at tt, and in the wake runs the hold node cycled between 0.33 and 0.66 V at fast_hot with a period of about 2 us until the kick. The bypass of XRZ during the preset now goes through 40 kOhm, which puts a zero under the crossover, and the output devices are twice as long. reg_stab then gives 54.0, 55.6 and 47.0 degrees at tt, slow_cold and fast_hot (with the AMPREF follower at 114 to 127 degrees), and the wake runs improve with it: 9.8, 18.0 and 10.9 cycles (from 12.8, 18.2 and 18.7) and 5.7%, 28.7% and 0.8% of overshoot (from 0.4%, 34.6% and 23.3%). Series resistors of 10 to 300 kOhm were tried, and a capacitor on the pair's output made it worse, because it moved the crossover below the zero.
 - **Gate drive off in phase.** The gate divider (0.4 pF from node a, 0.31 pF from OUT, 2 MOhm to the zero node) gives the gate 0.50 of node a at -11.7 degrees at slow_cold, 0.44 at +0.1 degrees at tt and 0.38 at +11.9 degrees at fast_hot, read from the wake runs. The resistor's lead and OUT's ratio to node a both move with corner and code, so no pair of capacitors holds all three. A grounded 1 pF on the hold node with larger coupling capacitors held the phase within 5 degrees and gave -47.3 dBc at tt, but it put a pole near 23 kHz into the amplitude loop, and at slow_cold the envelope then cycled between 294 and 354 mVpp to the end of the run. That change was not kept.
 
 ## trim_bank
@@ -69,12 +71,13 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **First mismatch run fails.** The ten fixed-seed samples at tt (`signoff sim signoff/iccii_osc.toml wake --corner tt`) predicted codes from 10 to 18. Seven samples settled, at 212.8 to 304.1 mVpp and -46.1 to -31.4 dBc, and three did not settle by the end of the run. This entry first called those three a latch-up, from one scratch rerun that showed node b at 1.645 V and node a at 0.09 V after 20 us. The waveforms of the CI mismatch run tell otherwise. OUT of samples 1 and 8 shows a decaying envelope after the kick, and samples 7 and 10 raise READY and drop it again. The net loop gain fell below one because alpha2*beta2*G3/G2 lost its few percent of excess to the conveyors' mismatch (alpha 0.921 to 1.079 in the block bench). The fix is at the cause: the conveyor's mirrors are sized for matching (see iccii),, and the regulator now presets the MOS at a fixed share of G2 (see amp_reg).
 - **First attempt at the amplitude spread.** The detector and replica followers went from W/L = 0.84/1 to 1.68/2 and the error pairs from 0.42/9 to 0.84/18, four times the area at the same W/L, which adds 0.1 pF on node b. The same ten samples then settle at 232.8 to 312.2 mVpp (from 212.8 to 304.1), and the same three still do not settle. The amplitude spread is therefore not set by the detector offsets alone, and the latch-up after the kick is untouched. In the whole sign-off run that followed, THD at fast_hot fell to -35.6 dBc against the -36 dBc limit, so the change was reverted. The amplitude_mismatch and thd_mismatch rows stay open.
 - **Second attempt, with the matched conveyor.** With the conveyor of this revision (alpha of 0.989 to 1.005) and the preset at a share of G2, the same ten samples (`signoff sim signoff/iccii_osc.toml wake --corner tt --samples 10`) no longer decay. Before the preset comparator was mended, nine of ten raised READY, sample 2 settled at 367.5 mVpp (above the 345 mVpp limit), and sample 3 settled at 300.8 mVpp with READY low. After the mend, samples 2, 3, 7 and 10 settle (at 367.3, 300.8, 303.5 and 314.3 mVpp) but READY never rises, and the other six meet every row. Those samples had raised READY before only while the ringing envelope swept AMP through the window. The cause is the offset of AMP against AMPREF: AMP is three copies of the hold branch into 4 MOhm, and in benches/reg_char.sp's own ten samples the amplitude at which AMP equals AMPREF (278 to 348 mVpp) strays from the detector's target (282 to 313 mVpp) by -14 to +52 mVpp, against a window of about +/-25 mVpp. Larger tails and mirrors in the error stage (2 to 16 times the area) left both spreads as they were and were reverted.
-- **Third attempt, not landed: the regulator's own offsets.** In a branch, the detector followers and their replicas went to four times the area (8/4 followers, 0.84/16 discharge and replica units), each error pair's two tails fed one node that split through two 1 MOhm halves of the degeneration, the mirror units on np, nn and nmid became 1.5/20 (PMOS) and 2.5/20 (NMOS), the replica tap moved from 0.353 to 0.350 of VCM, and READY's window comparators got 8/8 pairs and 1.68/8 mirrors. A fresh-clone CI run of that branch (commit 57a2b0e) met both mismatch rows: all ten samples raised READY, at 293.2 to 331.7 mVpp, -48.6 to -43.4 dBc and 0.7 to 24.2% of overshoot, and the three corners kept their wake rows. The same run missed the startup row at fast_hot, because READY rose twice and fell once during the 1 ms supply ramp, a row that this revision meets. The change therefore did not land, and the mismatch rows stay open until READY's behaviour on a slow ramp is mended with it.
-- **Where the regulator's mismatch comes from.** Per-device Vt shifts in DC and transient runs of amp_reg, scaled by the kit's Pelgrom constants, gave these spreads in the branch's work. The error stage's offset was 15.8 mV (one sigma) of detector reading, about 22 mVpp. Its largest parts were the PMOS tails XPTA/B (7.1 mV, tail mismatch through half the degeneration), the pair XPA/B (7.1 mV), the np and nn load units (6.6 mV), the folding mirrors (6.2 mV), XO1P (5.4 mV) and XO1N (4.0 mV). The detector added 6.4 mV, and AMP's offset against AMPREF was 22 mV, mostly the hold branch against its copies. The window source XWS also gave 34.5 nA instead of 45 nA, because its L of 11 um differs from its reference's 4 um, so READY's window sat at -41.6/+32.5 mV. The preset share's spread (about 7.5 points) comes mostly from the preset comparator's pair, not from the triode MOS, and that pair cannot grow until the preset loop has its zero: a larger pair without it made the loop ring harder, and fast_hot lost its oscillation after the kick.
+- **Where the regulator's mismatch comes from.** Per-device Vt shifts in DC and transient runs of amp_reg, scaled by the kit's Pelgrom constants, gave these spreads before the sizing below. The error stage's offset was 15.8 mV (one sigma) of detector reading, about 22 mVpp. Its largest parts were the PMOS tails XPTA/B (7.1 mV, tail mismatch through half the degeneration), the pair XPA/B (7.1 mV), the np and nn load units (6.6 mV), the folding mirrors (6.2 mV), XO1P (5.4 mV) and XO1N (4.0 mV). The detector added 6.4 mV, and AMP's offset against AMPREF was 22 mV, mostly the hold branch against its copies. The window source XWS also gave 34.5 nA instead of 45 nA, because its L of 11 um differs from its reference's 4 um, so READY's window sat at -41.6/+32.5 mV. The preset share's spread (about 7.5 points) comes mostly from the preset comparator's pair, not from the triode MOS, and that pair cannot grow until the preset loop has its zero: a larger pair without it made the loop ring harder, and fast_hot lost its oscillation after the kick.
+- **Third attempt: the regulator's own offsets.** Probing single samples of the wake run (with the run folder's spice/.spiceinit, without which the samples draw differently) put the rest of the spread in amp_reg. The detector followers and their replicas went to four times the area (8/4 followers, 0.84/16 discharge and replica units), each pair's two tails now feed one node that splits through two 1 MOhm halves of the degeneration, so that the tails' mismatch no longer reaches the input, and the mirror units on np, nn and nmid are 1.5/20 (PMOS) and 2.5/20 (NMOS). The replica tap moved from 0.353 to 0.350 of VCM to keep the nominal target, and READY's window comparators use 8/8 pairs and 1.68/8 mirrors. With the preset comparator's zero in place, the ten samples of the CI run on commit 57a2b0e all raise READY and give 293.2 to 331.7 mVpp, -48.6 to -43.4 dBc and 0.7 to 24.2% of overshoot, and the three corners keep every row. The first CI run of that commit made READY rise twice on the start-up bench's 1 ms supply ramp at fast_hot, which led to the supply detector of bias_ref (see bias_ref) and to the ramp_ready row (see amp_reg and ready_cmp).
+- **Preset held the MOS fully on in one sample.** The supply detector's new devices in bias_ref change the fixed-seed draw of every device after them, so the ten tt samples are a new set. In sample 5 the kicked envelope fell from about 100 mVpp to nothing within three periods, and the untrimmed run found no oscillation. A rerun that saved the preset loop's nodes showed the comparator landing with the hold node at 0.10 V, the triode units dropping 1.7 mV against the 10.15 mV of XRX, so the MOS was fully on at the kick and recovered at only 2 to 3 mV/us. The comparator's input offset in that sample was about 8 mV, against a reference drop of only 10 mV. With the pair at 8/8 the offset fell to about 5 mV and the hold node still touched the rail for 3 us, so most of it comes from the pair. The preset units and XRX now carry 240 nA, which doubles the drop to 20 mV without moving the share. Sample 5 then lands at 0.315 V with no rail. benches/reg_char.sp reads a preset of 24.1%, 25.5% and 22.9% at tt, slow_cold and fast_hot (from 21.7%, 23.1% and 20.9%), and benches/reg_stab.sp gives the preset loop 50.2, 53.1 and 41.9 degrees (from 54.1, 55.6 and 47.0), because its loop gain doubles with the drop.
 
 ## Crossings
 
-`make crossings` runs trim and wake at the four crossings of tools/crossings.toml, outside CI. The last run, on the design of this revision (extracted core, schematic regulator, `signoff sim tools/crossings.toml trim wake --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives --samples 0`), gave:
+`make crossings` runs trim and wake at the four crossings of tools/crossings.toml, outside CI. The last run, on commit a293c42 (extracted core, schematic regulator before its mismatch sizing, `signoff sim tools/crossings.toml trim wake --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives --samples 0`), gave:
 
 | Crossing | Trim code and error | Wake | Rows missed |
 |---|---|---|---|
