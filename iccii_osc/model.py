@@ -197,7 +197,8 @@ def from_reg_char(figures, amp_transresistance=COMPONENTS["amp_copies"] * COMPON
 def nominal_parameters(code=trim.NOMINAL_CODE, iccii_char=TT_ICCII_CHAR, reg_char=TT_REG_CHAR,
                        resistor_scale=1.0, capacitor_scale=1.0):
     """The whole parameter set at a trim code, from the component values, with the conveyors and the
-    regulator taken from block figures (ideal conveyors where iccii_char is None)."""
+    regulator taken from block figures. iccii_char holds one set of figures for all three conveyors, or
+    a set for each conveyor under its number, or is None for ideal conveyors."""
     parts = COMPONENTS
     g_nominal = parts["g1_nominal"] / resistor_scale
     bits = trim.bits(code)
@@ -216,7 +217,10 @@ def nominal_parameters(code=trim.NOMINAL_CODE, iccii_char=TT_ICCII_CHAR, reg_cha
                   gate_coupling_out=parts["gate_coupling_out"] * capacitor_scale,
                   zero_resistance=parts["zero_resistance"] * resistor_scale,
                   hold_capacitance=parts["hold_capacitance"] * capacitor_scale)
-    if iccii_char is not None:
+    if iccii_char is not None and set(iccii_char) == set(CONVEYORS):
+        for k in CONVEYORS:
+            params.update(from_iccii_char(iccii_char[k], conveyors=(k,)))
+    elif iccii_char is not None:
         params.update(from_iccii_char(iccii_char))
 
     kick = parts["vcm"] * parts["c5b"] * capacitor_scale / (c5 + parts["wire_b"])
