@@ -115,10 +115,53 @@ def ready_figures(folder, vdd):
             "ready_hysteresis": widened - 0.5 * (above + below), "ready_filter_time": rise - entry, "amp_time_constant": reached - STEP_AT}
 
 
+def control_sections(path, names):
+    """The named sections of a deck's control block, each from its capitals comment to the next."""
+    lines = path.read_text().splitlines()
+    control = lines[lines.index(".control") + 1:lines.index(".endc")]
+    kept, keep = [], False
+    for line in control:
+        if line.startswith("* ") and line[2:].strip().isupper():
+            keep = line[2:].strip() in names
+        if keep:
+            kept.append(line)
+    missing = [name for name in names if f"* {name}" not in kept]
+    if missing:
+        raise spice.SimulationError(f"{path.name}: no control section {', '.join(missing)}")
+    return kept
+
+
+def mos_table(folder, gates):
+    """The triode MOS's conductance at 5 mV against its gate, on a copy of the cell's own device line
+    with its source at VCM and its well at VCM, as AMID holds it when node a is still."""
+    found = [line for line in (spice.ROOT / "cells" / "amp_reg.spice").read_text().splitlines()
+             if line.split()[:1] == ["XMR"]]
+    if len(found) != 1:
+        raise spice.SimulationError(f"amp_reg: expected one XMR line, found {len(found)}")
+    device = found[0].split("$")[0].split()[5:]
+    body = ["vvcm vcm 0 {vcm}", "vdrain drain vcm 0.005", "vgate gate 0 0",
+            f"xmos drain gate vcm vcm {' '.join(device)}"]
+    control = ["set num_threads=1", f"dc vgate {gates[0]:.4g} {gates[-1]:.4g} {gates[1] - gates[0]:.4g}",
+               "let siemens = -i(vdrain) / 0.005", "wrdata mos_table.dat siemens", ".endc", ".end"]
+    text = "\n".join(["triode MOS conductance", *spice.header_lines(), *body, ".control", *control]) + "\n"
+    spice.run(text, folder, "mos_table")
+    data = np.loadtxt(Path(folder) / "mos_table.dat", ndmin=2)
+    if data.shape != (len(gates), 2) or not np.allclose(data[:, 0], gates, atol=1e-6):
+        raise spice.SimulationError(f"mos_table: {data.shape[0]} points, {len(gates)} expected")
+    if not np.all(data[:, 1] > 0):
+        raise spice.SimulationError("mos_table: a conductance is not positive")
+    return {"mos_gate_voltages": tuple(float(v) for v in data[:, 0]),
+            "mos_conductances": tuple(float(g) for g in data[:, 1])}
+
+
 def conveyor_figures(folder, k, code, vdd):
     pins = [f"vload_t{bit} load_t{bit} 0 {level * vdd:.4g}" for bit, level in enumerate(trim.bits(code))]
     load = LOADS[k] + (pins if k in (1, 2) else [])
-    text = block_deck(BENCHES / "iccii_char.sp", (CHAR_LOAD, load))
+
+    # The large-signal sweep and the distortion transient give no figure of the model.
+    path = BENCHES / "iccii_char.sp"
+    control = ["save all", *control_sections(path, ("SMALL SIGNAL", "Z OUTPUT CONDUCTANCE"))]
+    text = block_deck(path, (CHAR_LOAD, load), control)
     log = spice.run(text, folder, f"iccii_char_x{k}")
     return figures_of(log, ICCII_FIGURES, f"iccii_char_x{k}")
 
@@ -139,6 +182,7 @@ def main():
     log = spice.run(block_deck(BENCHES / "reg_char.sp"), folder, "reg_char")
     regulator = figures_of(log, REG_FIGURES, "reg_char")
     ready = ready_figures(folder, vdd)
+    mos = mos_table(folder, model.LOOP_DEFAULTS["mos_gate_voltages"])
     for k, figures in conveyors.items():
         print("note: X{} alpha {alpha:.5f}, beta {beta:.5f}, lags {lag_x_deg:.3f} and {lag_z_deg:.3f} deg, "
               "Z {gz_us:.4f} uS".format(k, **figures))
@@ -158,7 +202,7 @@ def main():
 
     # MODEL
     params = model.nominal_parameters(code, iccii_char=conveyors, reg_char=regulator)
-    params.update(ready, kick_delay=kick_delay)
+    params.update(ready, **mos, kick_delay=kick_delay)
     params["amp_offset_at_kick"] = params.pop("amp_at_kick")
     params.pop("reading_at_kick")
     (folder / "model_params.json").write_text(json.dumps({"code": code, "params": params}, indent=1) + "\n")
