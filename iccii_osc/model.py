@@ -558,3 +558,71 @@ def wake(params):
             "half_times": half_times, "half_vpp": half_vpp,
             "time": trace[:, 0], "envelope": trace[:, 1], "held": trace[:, 2], "gate": trace[:, 3],
             "amp": trace[:, 5], "ready": trace[:, 6]}
+
+
+# PHASE NOISE
+
+def phase_noise(params, noise_current_density, offsets=(1e3, 1e4)):
+    """Linear, time-invariant estimate of the phase noise at each offset (dBc/Hz), from a white noise
+    current density into node a (A/sqrt(Hz)) such as the noise bench prints. It is an estimate, because
+    ngspice has no periodic noise analysis and its devices are silent in transient.
+
+    The amplitude loop holds the net excess at zero, so the MOS's conductance is set where the oscillating
+    root of the characteristic equation lies on the axis, s0 = j w0. Near that root node a's impedance is
+    Za(s) = r / (s - s0), with r = va wa* / (G2 wH C v) from the root's right and left eigenvectors, which
+    defines a tank capacitance Ceff = 1 / (2 |r|) (C2 for ideal conveyors). Half of the noise that Za makes
+    at w0 + dw is phase noise, so that
+
+        L(df) = i^2 |r|^2 / (V0^2 (2 pi df)^2) = i^2 / (4 Ceff^2 V0^2 (2 pi df)^2),
+
+    with V0 node a's peak amplitude, half of target_vpp on OUT times node a's amplitude per OUT's."""
+    if noise_current_density is None:
+        raise ValueError("the noise current density is missing")
+    try:
+        density = float(noise_current_density)
+    except (TypeError, ValueError):
+        raise ValueError(f"the noise current density is not a number: {noise_current_density!r}") from None
+    if not math.isfinite(density) or density <= 0:
+        raise ValueError(f"the noise current density must be positive and finite, not {density}")
+    try:
+        offsets = [float(offset) for offset in offsets]
+    except (TypeError, ValueError):
+        raise ValueError(f"offsets must be a list of frequencies, not {offsets!r}") from None
+    if not offsets or not all(math.isfinite(offset) and offset > 0 for offset in offsets):
+        raise ValueError(f"offsets must be positive and finite, not {offsets}")
+    p = checked(params, CORE + ("target_vpp",))
+    values = {name: params[name] for name in CORE}
+
+    # MOS AT ZERO NET EXCESS
+    def sigma(conductance):
+        return core({**values, "mos_conductance": conductance})["sigma"]
+
+    top = 1.5 * p["g2"]
+    if sigma(0.0) < 0:
+        raise ValueError("the core decays with the MOS off, so no MOS conductance holds the net excess at zero")
+    if sigma(top) >= 0:
+        raise ValueError(f"the core still grows with {top:.3g} S of MOS conductance")
+    mos = brentq(sigma, 0.0, top, xtol=1e-9 * p["g2"])
+
+    # RESIDUE OF NODE A'S IMPEDANCE
+    conductance, capacitance, _ = node_equations({**values, "mos_conductance": mos})
+    roots, left, right = scipy.linalg.eig(conductance, -capacitance, left=True, right=True)
+    keep = np.nonzero(np.isfinite(roots) & (np.abs(roots) < 1e3) & (roots.imag > 1e-9))[0]
+    if keep.size == 0:
+        raise ValueError("the core has no oscillating root")
+    pick = keep[np.argmax(roots[keep].real)]
+    v, w = right[:, pick], left[:, pick]
+    a, out = UNKNOWNS.index("a"), UNKNOWNS.index("out")
+    residue = float(abs(v[a] * np.conj(w[a]) * OMEGA_REFERENCE / (p["g2"] * (np.conj(w) @ capacitance @ v))))
+    frequency = float(roots[pick].imag) * LAG_FREQUENCY
+    amplitude = 0.5 * p["target_vpp"] * float(abs(v[a]) / abs(v[out]))
+    if any(offset >= 0.5 * frequency for offset in offsets):
+        raise ValueError(f"offsets must be below half the oscillation frequency ({frequency:.4g} Hz)")
+
+    spectrum = [density ** 2 * residue ** 2 / (amplitude * 2 * math.pi * offset) ** 2 for offset in offsets]
+    return {"offsets_hz": tuple(offsets),
+            "dbc_per_hz": tuple(10 * math.log10(value) for value in spectrum),
+            "frequency_hz": frequency,
+            "node_a_vpeak": amplitude,
+            "tank_capacitance": float(1 / (2 * residue)),
+            "mos_conductance": mos}
