@@ -69,6 +69,62 @@ These figures come from the model, `model.wake(model.nominal_parameters(11))` an
 
 The model's count is 13% below the transistors'. The specification's row compares the model with its own transistor wake run in a model bench, which is not built yet, so this comparison is not that row. READY's filter and AMP's decay set most of the count. Against the values that no bench prints, the count moves from 8.0 to 9.1 cycles for AMP at 0 to 0.33 V at the kick, to 8.2 cycles with a 16 us AMP, and to 9.7 cycles with a preset share of 24%. Without the MOS's swing law it grows to 13.6 cycles with 35% of overshoot.
 
+## Phase noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the phase noise of the macro is an estimate. We take the noise current into node a from `.noise` at an operating point of the transistors that does not oscillate, and the model turns it into phase noise through its node equations. Neither step sees the waveform, so the result is a linear, time-invariant estimate.
+
+The noise bench, benches/noise.py, runs the whole macro at code 11 with PD low:
+
+- The hold node is forced through a 1 GH inductor, a short at DC and an open near 100 kHz, so the triode MOS sits at a chosen conductance while the regulator and the gate divider still load the node.
+- A test current into node a gives node a's admittance from 70 to 130 kHz at hold voltages from 0.1 to 0.7 V and with the gate at VDD. Where the imaginary part crosses zero, the real part is the net conductance at node a, negative while the core has excess.
+- The hold voltage at which that conductance is zero puts the MOS at its settled conductance, with the net excess at zero. `.noise` at that voltage and frequency, with the test current as its input, gives the noise current density into node a and each device's share of it, which the bench sums by group.
+
+Every device's transfer to node a and node a's own impedance have the characteristic polynomial as their denominator, so the density does not depend on how close the net excess is to zero, except through the MOS's own noise. The bench also passes 1 uA through one res_high_po of R3's size and compares its noise with 4kT/R, because a kit resistor that made no thermal noise would leave the resistors out of the split.
+
+`model.phase_noise(params, noise_current_density, offsets=(1e3, 1e4))` sets the MOS where the oscillating root of the characteristic equation lies on the jw axis, s0 = j w0, as the amplitude loop holds it. Near that root node a's impedance is Za(s) = r / (s - s0), with the residue r from the root's right and left eigenvectors, and Ceff = 1 / (2 |r|) is the tank capacitance that node a presents (exactly C2 with ideal conveyors). The amplitude loop removes the half of the noise that is amplitude, so with V0 node a's peak amplitude (half the detector's target on OUT, times node a's amplitude per OUT's in the mode) the estimate is
+
+L(df) = i^2 / (4 Ceff^2 V0^2 (2 pi df)^2)
+
+This is Leeson's form inside the tank's bandwidth, with the measured density in place of the tank's loss noise. It falls by exactly 20 dB a decade.
+
+These figures come from `signoff sim signoff/iccii_osc.toml noise --corner tt` on commit 55e7acc, with the conveyors and the bias reference extracted and the other blocks as schematics. The model's figures are those of `model.nominal_parameters(11)`.
+
+| Figure | Transistors | Model |
+|---|---|---|
+| Hold voltage at zero net excess | 0.381 V | |
+| Frequency there | 99.84 kHz | 100.24 kHz |
+| MOS conductance for zero net excess | 3.16 uS (25.1% of G2) | 3.49 uS (27.7% of G2) |
+| Tank capacitance at node a | 21.44 pF | 21.39 pF |
+| Node a's peak amplitude | | 142 mV |
+| res_high_po noise over 4kT/R | 1.000 | |
+
+| Noise into node a | pA/sqrt(Hz) |
+|---|---|
+| Total | 9.66 |
+| Conveyors, together | 8.02 |
+| X1 | 4.15 |
+| X2 | 5.61 |
+| X3 | 3.95 |
+| Bias reference | 5.29 |
+| Resistors (R2, R3, R4, the bank and R4's switch) | 0.94 |
+| Triode MOS | 0.18 |
+| Rest (regulator, kick, comparator, bench sources) | 0.26 |
+
+| Offset | Phase noise, estimate |
+|---|---|
+| 1 kHz | -71.9 dBc/Hz |
+| 10 kHz | -91.9 dBc/Hz |
+
+The conveyors and the bias reference set the noise, and the resistors alone would give an estimate 20 dB lower. The same bench on the schematic (`--schematic`, same commit) gives 9.42 pA/sqrt(Hz) and -72.1 dBc/Hz at 1 kHz. Its device list names the largest single terms: the bias reference's XMN1, XMP1 and XRS (2.9, 2.4 and 2.1 pA/sqrt(Hz)), whose noise reaches all three conveyors' currents, and the split tails of X2's follower pairs (about 2.0 pA/sqrt(Hz) each), which the pairs see as a differential signal.
+
+The estimate leaves out what only a periodic analysis would show:
+
+- noise folded from the harmonics, and the time-varying sensitivity of the phase to an injection during the cycle;
+- flicker noise converted to close-in phase noise, so below the devices' 1/f corner the real figure can be higher;
+- AM-to-PM conversion in the triode MOS, whose gate carries the regulator's noise but which passes none of it at zero volts across it, which does not hold while node a swings.
+
+The bench was run at tt only. It prints no estimate at other corners, since the model's block figures are those of tt.
+
 ## Where the values come from
 
 Component values are those of cells/iccii_osc.spice, trim_bank, amp_reg and ready_cmp, typed into one table of the model. Conveyor figures and the detector gain, amplitude target, preset share, arming delay and AMP's slope come from the block benches. The rest no bench prints, and came from scratch runs at tt that are not kept:
@@ -88,4 +144,4 @@ A model bench can take these from its own block runs as they gain figures.
 - The trim bank's own capacitance on x1 and the companions' on node d, beyond the wire estimates (0.4 pF on x1 would take about 2% more of G2).
 - The conveyors' input capacitance and their large-signal alpha.
 - Corners beyond one scale for the resistors and one for the capacitors, and mismatch beyond passing each conveyor its own figures.
-- The phase-noise estimate from .noise, which is still to come.
+- The phase noise beyond its linear, time-invariant estimate (see Phase noise).
