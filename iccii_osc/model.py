@@ -569,8 +569,9 @@ def phase_noise(params, noise_current_density, offsets=(1e3, 1e4)):
 
     The amplitude loop holds the net excess at zero, so the MOS's conductance is set where the oscillating
     root of the characteristic equation lies on the axis, s0 = j w0. Near that root node a's impedance is
-    Za(s) = r / (s - s0), with r = va wa* / (G2 wH C v) from the root's right and left eigenvectors, which
-    defines a tank capacitance Ceff = 1 / (2 |r|) (C2 for ideal conveyors). Half of the noise that Za makes
+    Za(s) = r / (s - s0), with r = va wa* w_ref / (G2 wH C v) from the root's right and left eigenvectors v
+    and w and node_equations' scaled C, which defines a tank capacitance Ceff = 1 / (2 |r|) (C2 for ideal
+    conveyors). Half of the noise that Za makes
     at w0 + dw is phase noise, so that
 
         L(df) = i^2 |r|^2 / (V0^2 (2 pi df)^2) = i^2 / (4 Ceff^2 V0^2 (2 pi df)^2),
