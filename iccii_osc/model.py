@@ -46,20 +46,19 @@ COMPONENTS = {
 }
 
 # BLOCK FIGURES AT TT
-# Printed by `signoff sim signoff/iccii_osc.toml iccii_char --corner tt --samples 0` (extracted conveyor)
-# and by the same command for reg_char (schematic regulator), on commit a739835.
-TT_ICCII_CHAR = {"alpha": 0.9996486, "beta": 0.9948438, "lag_x_deg": 2.286183, "lag_z_deg": 0.7755709,
-                 "gz_us": 0.003940551}
-TT_REG_CHAR = {"detector_gain": 0.713149, "amp_target_mvpp": 306.177, "preset_pct": 21.7761, "arm_us": 9.7974,
-               "amp_mv_275": 55.65, "amp_mv_325": -33.968}
+# Printed by the model bench, `signoff sim signoff/iccii_osc.toml model --corner tt` (extracted conveyors,
+# schematic regulator), for conveyor 2 and the regulator.
+TT_ICCII_CHAR = {"alpha": 0.9989343, "beta": 0.9946943, "lag_x_deg": 2.296058, "lag_z_deg": 0.8181337,
+                 "gz_us": 0.003940415}
+TT_REG_CHAR = {"detector_gain": 0.70328, "amp_target_mvpp": 308.356, "preset_pct": 24.0712, "arm_us": 9.78866,
+               "amp_mv_275": 61.6761, "amp_mv_325": -31.1876}
 
-# LOOP VALUES THAT NO BLOCK BENCH PRINTS
-# The MOS table is a DC sweep of XMR alone at tt (5 mV across it, well on VCM). Each swing coefficient k gives
-# its fundamental conductance at 0.14 V on node a, with the well at AMID and the gate at half of node a or
-# held, as 1 + k Va^2 times the small-signal value at a gate of 0.39 V. AMP's time constant, clamp and value at
-# the kick, the window and the filter time come from reg_char transients at tt with more nodes saved, and the
-# kick delay from the tt wake run of commit 57a2b0e, whose kick cells are those of this revision. None of these
-# scratch runs is kept.
+# LOOP VALUES AT TT
+# The MOS table, AMP's time constant, clamp and value at the kick, READY's window and filter time and the kick
+# delay are those that the model bench measures at tt. Each swing coefficient k gives the MOS's fundamental
+# conductance at 0.14 V on node a, with the well at AMID and the gate at half of node a or held, as 1 + k Va^2
+# times the small-signal value at a gate of 0.39 V. It comes from transients of XMR alone at tt that are not
+# kept, and no bench measures it at the other corners.
 LOOP_DEFAULTS = {
     "mos_gate_voltages": (0.0, 0.05, 0.10, 0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70),
     "mos_conductances": (25.77e-6, 22.00e-6, 18.44e-6, 15.09e-6, 11.98e-6, 9.134e-6, 6.593e-6, 4.423e-6,
@@ -69,14 +68,14 @@ LOOP_DEFAULTS = {
     "detector_slope": 0.036,       # n*Ut of the weak-inversion followers, n = 1.4
     "detector_attack": 5e-6,       # a follower charges only at its own extreme, so about half a period
     "error_current_limit": 124e-9, # both pairs' tails, 62 nA each, steered to one side
-    "amp_time_constant": 19e-6,    # XRA with XCA and the copies, 16 us by the cell's own estimate
-    "amp_clamp": 0.74,
-    "amp_offset_at_kick": 0.14,
-    "ready_window_above": 0.0308,
-    "ready_window_below": 0.0416,  # the design notes' figure for the window sink
-    "ready_hysteresis": 0.015,
+    "amp_time_constant": 9.87e-6,
+    "amp_clamp": 0.671,
+    "amp_offset_at_kick": 0.198,
+    "ready_window_above": 0.0437,
+    "ready_window_below": 0.0437,
+    "ready_hysteresis": 0.0147,
     "ready_filter_time": 40.5e-6,
-    "kick_delay": 5.68e-6,
+    "kick_delay": 7.52e-6,
     "supply": 1.8,
     "run_time": 720e-6,            # from release, as the wake bench runs
     "time_step": 0.1e-6,
