@@ -12,9 +12,9 @@ alpha2 is absent from the constant term, so a swap of conveyor 2's alpha and bet
 
 | Term | How it enters | Value at tt | From |
 |---|---|---|---|
-| alpha, beta of each conveyor | gains of the Z and follower rows | 0.99965, 0.99484 | iccii_char |
-| Follower and Z lag | one pole, tau = tan(phi) / (2 pi 100 kHz) | 2.29 and 0.78 degrees | iccii_char |
-| Z output conductance | Z1 on node b, Z2 and Z3 on node a, to ground | 0.0039 uS | iccii_char |
+| alpha, beta of each conveyor | gains of the Z and follower rows | 0.99893, 0.99469 (X2) | model bench |
+| Follower and Z lag | one pole, tau = tan(phi) / (2 pi 100 kHz) | 2.30 and 0.82 degrees (X2) | model bench |
+| Z output conductance | Z1 on node b, Z2 and Z3 on node a, to ground | 0.0039 uS | model bench |
 | Triode MOS | conductance from node a to VCM | set by the loop | see below |
 | Load on OUT | 1 MOhm and 2 pF to VSS, beside R4 | the specification's load | |
 | Companions on node d | beside R3, a tenth of the T4 and T3 branches | 0.46 uS at code 11 | trim_bank |
@@ -22,7 +22,7 @@ alpha2 is absent from the constant term, so a swap of conveyor 2's alpha and bet
 | VCM source | 1 kOhm from the VCM node | 1 kOhm | the benches' source |
 | Gate divider | XCC from node a and XCQ from OUT to the hold node, XRZ to the zero node | 0.4 pF, 0.31 pF, 2 MOhm | amp_reg |
 
-The model's excess budget at tt and code 11 (the code of the tt wake run), with the MOS off, from `model.core`:
+The model's excess budget at tt and code 11 (the code of the tt wake run), with the MOS off, from `model.core` on the model's defaults:
 
 | Added term | Excess, % of G2 | Change | f (kHz) |
 |---|---|---|---|
@@ -30,13 +30,13 @@ The model's excess budget at tt and code 11 (the code of the tt wake run), with 
 | Companion on node d | 28.7 | +3.7 | 99.33 |
 | Load on OUT | 17.7 | -11.0 | 104.24 |
 | Wire loads | 17.4 | -0.3 | 104.09 |
-| alpha and beta | 16.9 | -0.5 | 103.26 |
-| Follower and Z lags | 30.5 | +13.6 | 99.21 |
-| Z output conductance | 30.4 | -0.1 | 99.21 |
-| VCM source, 1 kOhm | 27.9 | -2.5 | 99.59 |
-| Gate divider | 26.2 | -1.7 | 99.62 |
+| alpha and beta | 16.8 | -0.6 | 103.17 |
+| Follower and Z lags | 30.5 | +13.7 | 99.05 |
+| Z output conductance | 30.4 | -0.1 | 99.06 |
+| VCM source, 1 kOhm | 27.9 | -2.5 | 99.43 |
+| Gate divider | 26.2 | -1.7 | 99.46 |
 
-The lags are the largest term after the load, about G2 phi for each lagging gain in the loop (five of them), and they lower f by about 4%. At the nominal code 9 the model gives 95.28 kHz, against 95.34 kHz untrimmed at tt in the sign-off run of commit a293c42 (extracted core, schematic regulator).
+The lags are the largest term after the load, about G2 phi for each lagging gain in the loop (five of them), and they lower f by about 4%. At the nominal code 9 the model's defaults give 95.13 kHz, against 95.40 kHz untrimmed at tt in the sign-off run of commit 30836de (extracted core, schematic regulator).
 
 ## Amplitude loop
 
@@ -55,19 +55,39 @@ The phase margin comes from the small-signal loop gain at the settled point: the
 
 ## Results at tt
 
-These figures come from the model, `model.wake(model.nominal_parameters(11))` and `model.loop_margin` of the same set, with the block figures of `signoff sim signoff/iccii_osc.toml iccii_char --corner tt --samples 0` and the same for reg_char on commit a739835.
+The model bench (benches/model.py, `signoff sim signoff/iccii_osc.toml model --corner tt`, on commit ceb194b) fits the model at its corner and runs the transistors beside it. It finds the code from a short untrimmed run, as the wake bench does, then runs each conveyor's small-signal and Z sections of benches/iccii_char.sp with the load that the core puts on its X node at that code, benches/reg_char.sp whole, a reg_char transient with READY's window nodes saved and a 10 nA step drawn from AMP, and a DC sweep of a copy of the triode MOS's device line. It solves the model from those figures and runs the transistors' own wake-up at the same code. The transistor figures are from the extracted conveyors and bias reference with the other blocks as schematics.
 
 | Figure | Model | Transistors |
 |---|---|---|
-| Wake-up | 8.53 cycles | 9.80 cycles (sign-off run of a293c42) |
-| Settled amplitude | 306.2 mVpp | |
-| Frequency at code 11 | 100.24 kHz | |
-| Overshoot after the kick | 10.3% | |
-| Envelope at the kick | -0.7% a cycle | |
-| Settled MOS, presented | 27.7% of G2 | |
-| Amplitude loop | 59.5 degrees at 9.5 kHz | |
+| Wake-up at code 11 | 8.75 cycles | 9.93 cycles |
+| Error of the model's count (model_wake) | -11.9% | |
+| Settled amplitude | 308.4 mVpp | 308.6 mVpp |
+| Settled frequency | 100.76 kHz | 99.56 kHz |
+| READY's rise after release | 86.8 us | 100.8 us |
+| Overshoot after the kick | 1.2% | 3.3% (wake bench) |
+| Envelope at the kick | -11.0% a cycle | |
+| Settled MOS, presented | 26.9% of G2 | |
+| Amplitude loop (amplitude_loop_margin) | 58.6 degrees at 9.6 kHz | |
 
-The model's count is 13% below the transistors'. The specification's row compares the model with its own transistor wake run in a model bench, which is not built yet, so this comparison is not that row. READY's filter and AMP's decay set most of the count. Against the values that no bench prints, the count moves from 8.0 to 9.1 cycles for AMP at 0 to 0.33 V at the kick, to 8.2 cycles with a 16 us AMP, and to 9.7 cycles with a preset share of 24%. Without the MOS's swing law it grows to 13.6 cycles with 35% of overshoot.
+| Block figure | X1 | X2 | X3 |
+|---|---|---|---|
+| alpha | 1.00324 | 0.99893 | 1.00482 |
+| beta | 0.99548 | 0.99469 | 0.99653 |
+| Follower lag at 100 kHz | 2.249 deg | 2.296 deg | 2.211 deg |
+| Z lag at 100 kHz | 0.592 deg | 0.818 deg | 0.688 deg |
+
+| Loop figure | Value |
+|---|---|
+| Preset, share of G2 | 24.07% |
+| Arming after BIAS_OK | 9.79 us |
+| Detector gain, target | 0.703, 308.4 mVpp |
+| Kick after release | 7.52 us |
+| AMP at the kick, clamp | 0.198 V, 0.671 V |
+| AMP's time constant | 9.87 us |
+| READY's window | +43.7 mV and -43.7 mV, 14.7 mV of hysteresis |
+| READY's filter | 40.5 us |
+
+The model's count is 12% short, and nearly all of it is READY. The transistors' envelope falls further after the kick (224 against 265 mVpp 19 us after release) and reaches the target about 14 us later, so AMP enters the window and READY rises later. The model takes the preset's conductance from a 5 mV reading and widens it by a fixed swing law at the kick, and it holds the hold node still until it is armed, so the real preset loop's settling and its swing at the kick are what the model does not see. The frequency is 1.2% high, about what the trim bank's own capacitance on x1 would take (see Not modelled).
 
 ## Phase noise
 
@@ -87,15 +107,15 @@ L(df) = i^2 / (4 Ceff^2 V0^2 (2 pi df)^2)
 
 This is Leeson's form inside the tank's bandwidth, with the measured density in place of the tank's loss noise. It falls by exactly 20 dB a decade.
 
-These figures come from `signoff sim signoff/iccii_osc.toml noise --corner tt` on commit 55e7acc, with the conveyors and the bias reference extracted and the other blocks as schematics. The model's figures are those of `model.nominal_parameters(11)`.
+These figures come from `signoff sim signoff/iccii_osc.toml noise --corner tt` on commit 55e7acc, with the conveyors and the bias reference extracted and the other blocks as schematics. The model's figures are those of `model.nominal_parameters(11)` with the defaults of commit ceb194b.
 
 | Figure | Transistors | Model |
 |---|---|---|
 | Hold voltage at zero net excess | 0.381 V | |
-| Frequency there | 99.84 kHz | 100.24 kHz |
-| MOS conductance for zero net excess | 3.16 uS (25.1% of G2) | 3.49 uS (27.7% of G2) |
-| Tank capacitance at node a | 21.44 pF | 21.39 pF |
-| Node a's peak amplitude | | 142 mV |
+| Frequency there | 99.84 kHz | 100.09 kHz |
+| MOS conductance for zero net excess | 3.16 uS (25.1% of G2) | 3.50 uS (27.8% of G2) |
+| Tank capacitance at node a | 21.44 pF | 21.41 pF |
+| Node a's peak amplitude | | 143 mV |
 | res_high_po noise over 4kT/R | 1.000 | |
 
 | Noise into node a | pA/sqrt(Hz) |
@@ -112,8 +132,8 @@ These figures come from `signoff sim signoff/iccii_osc.toml noise --corner tt` o
 
 | Offset | Phase noise, estimate |
 |---|---|
-| 1 kHz | -71.9 dBc/Hz |
-| 10 kHz | -91.9 dBc/Hz |
+| 1 kHz | -72.0 dBc/Hz |
+| 10 kHz | -92.0 dBc/Hz |
 
 The conveyors and the bias reference set the noise, and the resistors alone would give an estimate 20 dB lower. The same bench on the schematic (`--schematic`, same commit) gives 9.42 pA/sqrt(Hz) and -72.1 dBc/Hz at 1 kHz. Its device list names the largest single terms: the bias reference's XMN1, XMP1 and XRS (2.9, 2.4 and 2.1 pA/sqrt(Hz)), whose noise reaches all three conveyors' currents, and the split tails of X2's follower pairs (about 2.0 pA/sqrt(Hz) each), which the pairs see as a differential signal.
 
@@ -127,14 +147,9 @@ The bench was run at tt only. It prints no estimate at other corners, since the 
 
 ## Where the values come from
 
-Component values are those of cells/iccii_osc.spice, trim_bank, amp_reg and ready_cmp, typed into one table of the model. Conveyor figures and the detector gain, amplitude target, preset share, arming delay and AMP's slope come from the block benches. The rest no bench prints, and came from scratch runs at tt that are not kept:
+Component values are those of cells/iccii_osc.spice, trim_bank, amp_reg and ready_cmp, typed into one table of the model. The model bench measures the rest at its corner, as listed above. The model's defaults (`nominal_parameters` called without block figures) are the tt figures of that bench, with conveyor 2's figures for all three conveyors.
 
-- the MOS table, a DC sweep of XMR alone with 5 mV across it, and the swing coefficients, from its fundamental current at 0.10 to 0.16 V with the well at AMID;
-- AMP's time constant, clamp and value at the kick, READY's upper threshold and the filter time, from reg_char transients with more nodes saved;
-- READY's lower threshold of -41.6 mV, from the design notes (Mismatch, where the regulator's mismatch comes from);
-- the kick delay of 5.68 us after release, from the tt wake run of commit 57a2b0e, whose kick and bias cells are those of this revision.
-
-A model bench can take these from its own block runs as they gain figures.
+Two laws no bench measures. The swing coefficients, which widen the MOS's small-signal conductance to its fundamental conductance at node a's amplitude, come from transients of XMR alone at tt (0.14 V on node a, the well at AMID, the gate at half of node a or held), which are not kept. They are 10.6 and 16.3 /V^2 at a gate of 0.39 V, and the same kind of run gives 5 and 6 /V^2 at 0.25 V and 16 and 28 /V^2 at 0.45 V, so the law holds only near the settled gate. The detector's n*Ut and attack time are the values of the design notes.
 
 ## Not modelled
 
