@@ -16,8 +16,10 @@ CORNERS = {
 }
 # The VCM source impedance and the load on OUT, unless signoff's --at sets them
 BENCH_DEFAULTS = {"rvcm": "1k", "rload": "1meg", "cload": "2p"}
+# ngspice warns when dynamic gmin stepping fails and then tries true gmin stepping, so only the latter's
+# failure voids a run.
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                    r"gmin stepping failed|source stepping failed|transient op failed|no such command")
+                    r"(?<!dynamic )gmin stepping failed|source stepping failed|transient op failed|no such command")
 
 
 class SimulationError(RuntimeError):
