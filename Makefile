@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := signoff/iccii_osc.toml signoff/iccii_core.toml
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
 
-.PHONY: test unit layout layout-png signoff wake-plot pending clean crossings
+.PHONY: test unit layout layout-png signoff wake-plot pending clean crossings records
 
 test: unit layout signoff
 
@@ -33,3 +33,7 @@ clean:
 # Trim and wake at the crossings of the ranges (outside CI)
 crossings:
 	signoff sim tools/crossings.toml trim wake --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+
+# Model records at tt, slow_cold and fast_hot beside short transistor runs (outside CI)
+records: layout
+	$(PYTHON) tools/records.py

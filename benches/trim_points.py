@@ -1,0 +1,77 @@
+"""Trim points bench: the frequency at a few fixed codes, and the core's resistor and capacitor at this corner."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from iccii_osc import measure, spice, trim  # noqa: E402
+from osc_run import RELEASE, transient  # noqa: E402
+
+CODES = (0, 16, 31)
+
+# One R3 and one C2 of the core, each at the common mode, with R3's body on VSS as drawn
+PASSIVES = """\
+VRA ra 0 {vcm}
+VRB rb 0 {vcm - 0.05}
+XR3 ra rb 0 sky130_fd_pr__res_high_po w=0.35 l=63.07
+VC2 cn 0 dc {vcm} ac 1
+XC2 cn 0 sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+"""
+PASSIVES_CONTROL = ["op",
+                    "let r3_kohm = 0.05 / abs(i(vrb)) / 1e3",
+                    "print r3_kohm",
+                    "ac lin 1 100k 100k",
+                    "let c2_pf = abs(i(vc2)) / (2 * pi * 100e3) * 1e12",
+                    "print c2_pf"]
+
+
+def codes_asked():
+    """Codes from TRIM_POINTS (commas between them), or the bank's ends and middle."""
+    text = os.environ.get("TRIM_POINTS", "")
+    if not text.strip():
+        return CODES
+    try:
+        codes = tuple(int(part) for part in text.split(","))
+    except ValueError:
+        raise ValueError(f"TRIM_POINTS must be codes with commas between them, not {text!r}") from None
+    for code in codes:
+        trim.share(code)
+    return codes
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim_points"))
+    _, vdd = spice.corner()
+    codes = codes_asked()
+
+    # PASSIVES
+    text = "\n".join(["* iccii_osc passives at this corner", *spice.header_lines(), PASSIVES,
+                      ".control", "set num_threads=1", *PASSIVES_CONTROL, ".endc", ".end"]) + "\n"
+    log = spice.run(text, folder, "passives")
+    for line in log.splitlines():
+        if line.strip().startswith(("r3_kohm", "c2_pf")):
+            print(line.strip())
+
+    # FREQUENCY AT EACH CODE
+    # As the trim bench reads it: 150 us from release, the last ten periods after the first 50 us.
+    for code in codes:
+        run = transient(folder, f"code{code}", code, RELEASE + 150e-6, vdd)
+        keep = run["time"] > RELEASE + 50e-6
+        try:
+            frequency = measure.frequency(run["time"][keep], run["out"][keep])
+        except measure.MeasureError as error:
+            print(f"note: code {code} gives no frequency ({error})")
+            continue
+        print(f"freq_khz_code{code} = {frequency / 1e3:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"trim points bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
