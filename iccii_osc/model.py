@@ -46,20 +46,19 @@ COMPONENTS = {
 }
 
 # BLOCK FIGURES AT TT
-# Printed by `signoff sim signoff/iccii_osc.toml iccii_char --corner tt --samples 0` (extracted conveyor)
-# and by the same command for reg_char (schematic regulator), on commit a739835.
-TT_ICCII_CHAR = {"alpha": 0.9996486, "beta": 0.9948438, "lag_x_deg": 2.286183, "lag_z_deg": 0.7755709,
-                 "gz_us": 0.003940551}
-TT_REG_CHAR = {"detector_gain": 0.713149, "amp_target_mvpp": 306.177, "preset_pct": 21.7761, "arm_us": 9.7974,
-               "amp_mv_275": 55.65, "amp_mv_325": -33.968}
+# Printed by the model bench, `signoff sim signoff/iccii_osc.toml model --corner tt` (extracted conveyors,
+# schematic regulator), for conveyor 2 and the regulator.
+TT_ICCII_CHAR = {"alpha": 0.9989343, "beta": 0.9946943, "lag_x_deg": 2.296058, "lag_z_deg": 0.8181337,
+                 "gz_us": 0.003940415}
+TT_REG_CHAR = {"detector_gain": 0.70328, "amp_target_mvpp": 308.356, "preset_pct": 24.0712, "arm_us": 9.78866,
+               "amp_mv_275": 61.6761, "amp_mv_325": -31.1876}
 
-# LOOP VALUES THAT NO BLOCK BENCH PRINTS
-# The MOS table is a DC sweep of XMR alone at tt (5 mV across it, well on VCM). Each swing coefficient k gives
-# its fundamental conductance at 0.14 V on node a, with the well at AMID and the gate at half of node a or
-# held, as 1 + k Va^2 times the small-signal value at a gate of 0.39 V. AMP's time constant, clamp and value at
-# the kick, the window and the filter time come from reg_char transients at tt with more nodes saved, and the
-# kick delay from the tt wake run of commit 57a2b0e, whose kick cells are those of this revision. None of these
-# scratch runs is kept.
+# LOOP VALUES AT TT
+# The MOS table, AMP's time constant, clamp and value at the kick, READY's window and filter time and the kick
+# delay are those that the model bench measures at tt. Each swing coefficient k gives the MOS's fundamental
+# conductance at 0.14 V on node a, with the well at AMID and the gate at half of node a or held, as 1 + k Va^2
+# times the small-signal value at a gate of 0.39 V. It comes from transients of XMR alone at tt that are not
+# kept, and no bench measures it at the other corners.
 LOOP_DEFAULTS = {
     "mos_gate_voltages": (0.0, 0.05, 0.10, 0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70),
     "mos_conductances": (25.77e-6, 22.00e-6, 18.44e-6, 15.09e-6, 11.98e-6, 9.134e-6, 6.593e-6, 4.423e-6,
@@ -69,14 +68,14 @@ LOOP_DEFAULTS = {
     "detector_slope": 0.036,       # n*Ut of the weak-inversion followers, n = 1.4
     "detector_attack": 5e-6,       # a follower charges only at its own extreme, so about half a period
     "error_current_limit": 124e-9, # both pairs' tails, 62 nA each, steered to one side
-    "amp_time_constant": 19e-6,    # XRA with XCA and the copies, 16 us by the cell's own estimate
-    "amp_clamp": 0.74,
-    "amp_offset_at_kick": 0.14,
-    "ready_window_above": 0.0308,
-    "ready_window_below": 0.0416,  # the design notes' figure for the window sink
-    "ready_hysteresis": 0.015,
+    "amp_time_constant": 9.87e-6,
+    "amp_clamp": 0.671,
+    "amp_offset_at_kick": 0.198,
+    "ready_window_above": 0.0437,
+    "ready_window_below": 0.0437,
+    "ready_hysteresis": 0.0147,
     "ready_filter_time": 40.5e-6,
-    "kick_delay": 5.68e-6,
+    "kick_delay": 7.52e-6,
     "supply": 1.8,
     "run_time": 720e-6,            # from release, as the wake bench runs
     "time_step": 0.1e-6,
@@ -558,3 +557,72 @@ def wake(params):
             "half_times": half_times, "half_vpp": half_vpp,
             "time": trace[:, 0], "envelope": trace[:, 1], "held": trace[:, 2], "gate": trace[:, 3],
             "amp": trace[:, 5], "ready": trace[:, 6]}
+
+
+# PHASE NOISE
+
+def phase_noise(params, noise_current_density, offsets=(1e3, 1e4)):
+    """Linear, time-invariant estimate of the phase noise at each offset (dBc/Hz), from a white noise
+    current density into node a (A/sqrt(Hz)) such as the noise bench prints. It is an estimate, because
+    ngspice has no periodic noise analysis and its devices are silent in transient.
+
+    The amplitude loop holds the net excess at zero, so the MOS's conductance is set where the oscillating
+    root of the characteristic equation lies on the axis, s0 = j w0. Near that root node a's impedance is
+    Za(s) = r / (s - s0), with r = va wa* w_ref / (G2 wH C v) from the root's right and left eigenvectors v
+    and w and node_equations' scaled C, which defines a tank capacitance Ceff = 1 / (2 |r|) (C2 for ideal
+    conveyors). Half of the noise that Za makes
+    at w0 + dw is phase noise, so that
+
+        L(df) = i^2 |r|^2 / (V0^2 (2 pi df)^2) = i^2 / (4 Ceff^2 V0^2 (2 pi df)^2),
+
+    with V0 node a's peak amplitude, half of target_vpp on OUT times node a's amplitude per OUT's."""
+    if noise_current_density is None:
+        raise ValueError("the noise current density is missing")
+    try:
+        density = float(noise_current_density)
+    except (TypeError, ValueError):
+        raise ValueError(f"the noise current density is not a number: {noise_current_density!r}") from None
+    if not math.isfinite(density) or density <= 0:
+        raise ValueError(f"the noise current density must be positive and finite, not {density}")
+    try:
+        offsets = [float(offset) for offset in offsets]
+    except (TypeError, ValueError):
+        raise ValueError(f"offsets must be a list of frequencies, not {offsets!r}") from None
+    if not offsets or not all(math.isfinite(offset) and offset > 0 for offset in offsets):
+        raise ValueError(f"offsets must be positive and finite, not {offsets}")
+    p = checked(params, CORE + ("target_vpp",))
+    values = {name: params[name] for name in CORE}
+
+    # MOS AT ZERO NET EXCESS
+    def sigma(conductance):
+        return core({**values, "mos_conductance": conductance})["sigma"]
+
+    top = 1.5 * p["g2"]
+    if sigma(0.0) < 0:
+        raise ValueError("the core decays with the MOS off, so no MOS conductance holds the net excess at zero")
+    if sigma(top) >= 0:
+        raise ValueError(f"the core still grows with {top:.3g} S of MOS conductance")
+    mos = brentq(sigma, 0.0, top, xtol=1e-9 * p["g2"])
+
+    # RESIDUE OF NODE A'S IMPEDANCE
+    conductance, capacitance, _ = node_equations({**values, "mos_conductance": mos})
+    roots, left, right = scipy.linalg.eig(conductance, -capacitance, left=True, right=True)
+    keep = np.nonzero(np.isfinite(roots) & (np.abs(roots) < 1e3) & (roots.imag > 1e-9))[0]
+    if keep.size == 0:
+        raise ValueError("the core has no oscillating root")
+    pick = keep[np.argmax(roots[keep].real)]
+    v, w = right[:, pick], left[:, pick]
+    a, out = UNKNOWNS.index("a"), UNKNOWNS.index("out")
+    residue = float(abs(v[a] * np.conj(w[a]) * OMEGA_REFERENCE / (p["g2"] * (np.conj(w) @ capacitance @ v))))
+    frequency = float(roots[pick].imag) * LAG_FREQUENCY
+    amplitude = 0.5 * p["target_vpp"] * float(abs(v[a]) / abs(v[out]))
+    if any(offset >= 0.5 * frequency for offset in offsets):
+        raise ValueError(f"offsets must be below half the oscillation frequency ({frequency:.4g} Hz)")
+
+    spectrum = [density ** 2 * residue ** 2 / (amplitude * 2 * math.pi * offset) ** 2 for offset in offsets]
+    return {"offsets_hz": tuple(offsets),
+            "dbc_per_hz": tuple(10 * math.log10(value) for value in spectrum),
+            "frequency_hz": frequency,
+            "node_a_vpeak": amplitude,
+            "tank_capacitance": float(1 / (2 * residue)),
+            "mos_conductance": mos}
