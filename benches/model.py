@@ -72,15 +72,17 @@ def first(times, why):
     return float(times[0])
 
 
-def ready_figures(folder, vdd):
-    """READY's path in reg_char's circuit at its 300 mVpp drive: AMP and the detector reading at the
-    kick, AMP's clamp, READY's window before and after it rises, the filter time, and AMP's time
+def ready_figures(folder, vdd, target_mvpp):
+    """READY's path in reg_char's circuit driven at the loop's target: AMP and the detector reading at
+    the kick, AMP's clamp, READY's window before and after it rises, the filter time, and AMP's time
     constant from a 10 nA step drawn from AMP once READY is high."""
     names = ["amp", "ampref", "ready", "ok", "thhi", "thlo", "winb", "reading"]
     control = [f"tran 20n {STEP_AT + 80e-6:.4g} 0 20n",
                "let reading = v(xreg.detp) - v(xreg.rephi) - v(xreg.detl) + v(xreg.replo)",
                "wrdata ready_char.dat v(amp) v(ampref) v(ready) v(ok) v(xcmp.thhi) v(xcmp.thlo) v(xcmp.winb) reading"]
-    text = block_deck(BENCHES / "reg_char.sp", control=control)
+    # The drive is the corner's own target, because at slow_cold 300 mVpp leaves AMP above READY's window.
+    drive = (".param mvpp=300 delta=0.063 f0=100k", [f".param mvpp={target_mvpp:.1f} delta=0.063 f0=100k"])
+    text = block_deck(BENCHES / "reg_char.sp", drive, control)
     step = [f"istep amp 0 pwl(0 0 {STEP_AT:.6g} 0 {STEP_AT + 20e-9:.6g} {STEP_CURRENT:.4g})",
             ".save v(xcmp.thhi) v(xcmp.thlo) v(xcmp.winb) v(ok)"]
     text = text.replace("\n.control\n", "\n" + "\n".join(step) + "\n.control\n", 1)
@@ -181,7 +183,7 @@ def main():
     conveyors = {k: conveyor_figures(folder, k, code, vdd) for k in model.CONVEYORS}
     log = spice.run(block_deck(BENCHES / "reg_char.sp"), folder, "reg_char")
     regulator = figures_of(log, REG_FIGURES, "reg_char")
-    ready = ready_figures(folder, vdd)
+    ready = ready_figures(folder, vdd, regulator["amp_target_mvpp"])
     mos = mos_table(folder, model.LOOP_DEFAULTS["mos_gate_voltages"])
     for k, figures in conveyors.items():
         print("note: X{} alpha {alpha:.5f}, beta {beta:.5f}, lags {lag_x_deg:.3f} and {lag_z_deg:.3f} deg, "

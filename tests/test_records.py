@@ -74,10 +74,14 @@ def test_frequency_goes_as_one_over_rc(resistor_scale, capacitor_scale):
     assert scaled / base == pytest.approx(1 / (resistor_scale * capacitor_scale), rel=0.02)
 
 
-def test_settled_frequency_at_tt():
+def test_settled_frequency_is_the_wake_runs_own():
     params = model.nominal_parameters(11)
-    assert records.settled_frequency(params) / 1e3 == pytest.approx(100.24, abs=0.02)
-    assert records.settled_frequency(records.at_code(params, 11, 31)) > 1.3 * records.settled_frequency(params)
+    frequency = records.settled_frequency(params)
+    assert frequency / 1e3 == pytest.approx(model.wake(params)["freq_khz"], rel=2e-4)
+
+    # f goes as the square root of G1, less what the fixed loads on x1 and OUT take
+    ratio = records.settled_frequency(records.at_code(params, 11, 31)) / frequency
+    assert ratio == pytest.approx(math.sqrt(trim.share(31) / trim.share(11)), rel=0.03)
 
 
 # ERRORS

@@ -214,7 +214,7 @@ def markdown(results, failures, notes, runs):
     for corner, result in results.items():
         sweep = result["sweep"]
         inside = [row["code"] for row in sweep if abs(row["model_khz"] / 100 - 1) <= 0.02]
-        span = f"{inside[0]} to {inside[-1]}" if inside else "none"
+        span = "none" if not inside else str(inside[0]) if len(inside) == 1 else f"{inside[0]} to {inside[-1]}"
         try:
             code, error = records.worst(result["errors"])
             worst = f"{error:+.2f} at code {code}"
@@ -249,7 +249,7 @@ def markdown(results, failures, notes, runs):
 
 def plot(path, results, runs):
     figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=90)
-    axes.axhspan(98, 102, color="0.9", label="100 kHz +-2%")
+    axes.axhspan(98, 102, color="0.9", label="100 kHz ±2%")
     for corner, result in results.items():
         codes = [row["code"] for row in result["sweep"]]
         axes.plot(codes, [row["model_khz"] for row in result["sweep"]], color=COLOURS[corner], label=f"{corner}, model")
@@ -259,7 +259,7 @@ def plot(path, results, runs):
     axes.plot([], [], "o", color="k", markerfacecolor="none", label="transistors")
     axes.set_xlabel("trim code")
     axes.set_ylabel("frequency (kHz)")
-    axes.set_xlim(0, 31)
+    axes.set_xlim(-0.8, 31.8)
     axes.legend(fontsize=8, loc="upper left")
     axes.grid(linewidth=0.3)
     made = "; ".join(f"{bench} on {', '.join(sorted({run['commit'] for run in held}))}" for bench, held in runs.items())
@@ -275,12 +275,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/records")
     parser.add_argument("--figure", default="doc/records_frequency.png")
-    parser.add_argument("--reuse", action="store_true", help="keep the runs already in the out folder")
+    parser.add_argument("--reuse", nargs="*", choices=sorted(RUNS), metavar="BENCH",
+                        help="keep these benches' runs already in the out folder (all, if none is named)")
     arguments = parser.parse_args()
     out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
 
-    runs = {bench: simulate(bench, out, arguments.reuse) for bench in RUNS}
+    reuse = set() if arguments.reuse is None else set(arguments.reuse or RUNS)
+    runs = {bench: simulate(bench, out, bench in reuse) for bench in RUNS}
     failures, notes = [], []
     for bench, held in runs.items():
         failures += [f"{bench} at {', '.join(run['corners'])} exits {run['exit']}" for run in held if run["exit"] != 0]
