@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -44,7 +45,7 @@ def simulate(bench, out, reuse):
     stamp = folder / "run.json"
     if reuse and stamp.exists():
         return json.loads(stamp.read_text())["runs"]
-    command = command_of(bench) + ["--out", str(folder)]
+    command = command_of(bench) + ["--out", os.path.relpath(folder, ROOT)]
     run = {"command": " ".join(command), "commit": git("describe", "--always", "--dirty", "--abbrev=7"),
            "corners": list(CORNERS)}
     print(f"running {run['command']}", flush=True)
