@@ -89,3 +89,24 @@ A model bench can take these from its own block runs as they gain figures.
 - The conveyors' input capacitance and their large-signal alpha.
 - Corners beyond one scale for the resistors and one for the capacitors, and mismatch beyond passing each conveyor its own figures.
 - The phase-noise estimate from .noise, which is still to come.
+
+## Planted fault
+
+The circuit fault tests/faults/preset_resistor_decimal.patch moves a figure that the model takes. It types the preset's reference resistor XRX with l=8.23 in place of l=82.3, so XRX drops 2.2 mV instead of 20 mV at 240 nA, and the preset comparator pulls the hold node to about 0.09 V instead of 0.38 V. The sign-off configuration plants it in a copy and expects function_tt to fail.
+
+The fault's figures come from `signoff sim signoff/iccii_osc.toml reg_char --corner tt --samples 0` (schematic regulator) on commit 1822e9a, clean and with the patch applied to a copy of the tree:
+
+| reg_char figure | Clean | With the fault |
+|---|---|---|
+| preset_pct | 24.07 | 147.88 |
+| amp_target_mvpp | 308.4 | 317.4 |
+| amp_mv_275 | 61.7 | 73.1 |
+| amp_mv_325 | -31.2 | -9.7 |
+| detector_gain | 0.7033 | 0.7034 |
+| arm_us | 9.79 | 9.79 |
+
+The model's preset share therefore moves from 0.241 to 1.479, and its error transconductance from 0.216 to 0.192 uS. The hold node's voltages come from a scratch rerun of the reg_char deck that saved it, which is not kept.
+
+The model bench (`signoff sim signoff/iccii_osc.toml model --corner tt --samples 0`, same commit) gives 8.75 cycles against the transistors' 9.93 on the clean tree (wake_error_pct -11.9%). On the patched copy it stops at its untrimmed transistor run, which finds no whole period, so model_wake gets no value. With the fault's reg_char figures put into the clean run's model_params.json in place of the clean ones, `model.wake` shows the envelope losing 98.7% a cycle at the kick, against 11.0%. It falls from 286 mVpp at the kick to 4.2 mVpp 20 us after release, regrows only after the loop has turned the MOS off, and then overshoots to 1.43 Vpp and cycles, so it has not settled by 720 us and READY never rises. Its envelope turns round 116 us after release, after which the transistors' untrimmed run below has too little time left to show whether they regrow the same way.
+
+On the transistors, the wake bench (`signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0`, extracted conveyors and bias reference) prints function_ok = 0 on the patched copy. Its untrimmed run shows OUT falling from 108 mVpp (10 to 20 us after the start of the run) to 5.0 mVpp (20 to 30 us) and 0.14 mVpp (40 to 50 us), with no crossing of its mean after 50 us and READY low throughout. The bench stops there, so the 720 us wake run was not made with the fault.
