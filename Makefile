@@ -1,9 +1,11 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := signoff/iccii_osc.toml signoff/iccii_core.toml
+SHEET_BUILD ?= build/signoff/iccii_osc
+SHEET_CORE ?= build/signoff/iccii_core
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
 
-.PHONY: test unit layout layout-png signoff wake-plot pending clean crossings
+.PHONY: test unit layout layout-png signoff wake-plot datasheet-plots pending clean crossings
 
 test: unit layout signoff
 
@@ -26,6 +28,10 @@ pending:
 
 wake-plot:
 	$(PYTHON) tools/wake_plot.py build/wake_tt.png
+
+# Datasheet plots and table from a finished sign-off run (make signoff, or CI's build folder)
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py $(SHEET_BUILD) --core $(SHEET_CORE)
 
 clean:
 	rm -rf build spec

@@ -8,6 +8,8 @@ res_high_po resistors. A 5-bit bank trims the frequency, an amplitude loop holds
 level, and a ready flag rises once the waveform is good. The macro powers down between
 measurements and wakes in a bounded number of cycles.
 
+The datasheet is [doc/datasheet.md](doc/datasheet.md).
+
 ## Block diagram
 
 ```
@@ -77,6 +79,8 @@ The plot is `make wake-plot` at tt and the nominal code 9, from the schematic of
 
 The open items, with their reasons and best figures, are in signoff/pending, which CI prints.
 
+The macro contains no logic block, since its few gates are transistors inside the analog cells and are simulated with them. The specification's logic rows (a self-checking bench, the reset test in Icarus, the OpenROAD flow and its slack) and the planted logic fault therefore do not apply, and signoff reports its logic, timing-arc and Liberty checks as not applicable.
+
 ## Using the macro
 
 The VCM pin carries the signal currents of R2, R3, R4, the trim bank and the triode MOS back to the common-mode source, so its source impedance enters the loop. Wake runs at tt with the VCM source at 1 kOhm, 3 kOhm and 10 kOhm (`signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0 --at rvcm=3000,10000`, on commit ab633fe, before the last changes to the regulator's preset loop and mismatch sizing, and not repeated since) gave:
@@ -111,6 +115,9 @@ make wake-plot   # simulates the macro waking at tt and writes build/wake_tt.png
 make test        # pytest, the drawn core, then signoff run on both configurations
 ```
 
+After `make test`, `make datasheet-plots` redraws the datasheet's plots in doc/ from build/signoff and
+prints its tables. SHEET_BUILD and SHEET_CORE point it at another run's build folders.
+
 `.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest) and make, checks for
 ngspice, magic, netgen, signoff and the klayout module under $PYTHON_EXE, and calls `make test`.
 `make layout` draws iccii and bias_ref into build/gds with layout/draw_core.py, and `make layout-png`
@@ -132,9 +139,9 @@ The whole `.ci/run` of commit a293c42 took 34 min 38 s of wall time on 8 cores, 
 |---|---|
 | cells | one hand-written SPICE subcircuit for each block, and the top, iccii_osc.spice |
 | benches | ngspice decks and the command benches (Python) that signoff runs |
-| iccii_osc | the measurement code of the benches (frequency, amplitude, THD, wake-up) and the trim law |
+| iccii_osc | the measurement code of the benches (frequency, amplitude, THD, wake-up), the trim law and the datasheet's readers |
 | signoff | the configuration, the locked limits and the pending list |
-| tests | pytest tests of the measurements, and the planted faults |
+| tests | pytest tests of the measurements with their cases, and the planted faults |
 | layout | the klayout.db script that draws the core, and its plot script |
-| tools | the crossing configuration and the wake plot |
-| doc | design notes and the design review |
+| tools | the crossing configuration, the wake plot and the datasheet's plots |
+| doc | the datasheet, design notes and the design review |
