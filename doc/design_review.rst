@@ -138,8 +138,9 @@ were found there. No limit was eased for any of them.
      - high
      - The conveyors' alpha spread (V1) took the few percent of excess away. The conveyors
        now match, the MOS is preset at a share of G2 (V5), the regulator's detectors, error
-       stage and window are sized for their offsets, and the note is corrected. All ten
-       samples now raise READY.
+       stage and window are sized for their offsets, and the note is corrected. In the CI
+       run of commit 30836de all ten samples raise READY, at 276.8 to 329.2 mVpp and
+       -49.6 to -45.5 dBc.
      - wake in the tt mismatch run (amplitude_mismatch and thd_mismatch rows, function_ok of
        every sample)
    * - V3
@@ -164,9 +165,9 @@ were found there. No limit was eased for any of them.
      - medium
      - The hold node is preset so that the MOS takes a fixed share of G2 at the kick, the
        kick waits until the conveyors settle, and the preset comparator's loop is stable
-       (V7). tt and fast_hot now overshoot by 6.1% and 0.8%, but slow_cold (29.1%) and two
-       of the ten mismatch samples (24.2% and 20.7%) stay above the 20% we aimed at, which is
-       listed in signoff/pending.
+       (V7). In the CI run of commit 30836de tt and fast_hot overshoot by 3.3% and 0.9%,
+       but slow_cold (25.6%) and one of the ten mismatch samples (24.1%) stay above the 20%
+       we aimed at, which is listed in signoff/pending.
      - overshoot_pct printed by wake at every corner and mismatch sample
    * - V6
      - With VCM fed through 10 kOhm, the tt wake run decayed to no oscillation, because the
@@ -225,7 +226,7 @@ Review of the revised plan
        BIAS_OK waits for the bias reference's supply detector, which trips at 1.37 to 1.44 V.
      - wake at every corner with overshoot printed; wake at fast_hot and code 0 and at
        slow_cold and code 31 (``WAKE_CODE``), recorded in the design notes; startup's 1 ms
-       supply ramp (ramp_ready row, missed at fast_hot and listed in signoff/pending)
+       supply ramp (ramp_ready row, met at every corner in the CI run of commit 30836de)
    * - T3
      - Matching-sized output devices slow the follower, and each follower's lag adds about
        G2*phi of excess.

@@ -41,35 +41,36 @@ measurements and wakes in a bounded number of cycles.
 
 ## Results
 
-The tables are build/signoff/iccii_osc/spec/table.md and build/signoff/iccii_core/spec/table.md of the sign-off run that `.ci/run` made in a fresh clone of commit a293c42, with an empty HOME. In signoff/iccii_osc.toml the conveyors and bias_ref are simulated from their extracted layout (capacitance only), while amp_reg, ready_cmp, trim_bank and kick are still schematics with junction areas and the estimated wire loads of the top, which is why signoff labels the macro's rows "on the schematic". The verdicts were SIGNOFF OPEN for iccii_osc and SIGNOFF PASS for iccii_core (DRC in KLayout and Magic, LVS in netgen, capacitance extraction, its two rows and the layout fault).
+The tables are build/signoff/iccii_osc/spec/table.md and build/signoff/iccii_core/spec/table.md of the sign-off run that `.ci/run` made in a fresh clone of commit 30836de, with an empty HOME. In signoff/iccii_osc.toml the conveyors and bias_ref are simulated from their extracted layout (capacitance only), while amp_reg, ready_cmp, trim_bank and kick are still schematics with junction areas and the estimated wire loads of the top, which is why signoff labels the macro's rows "on the schematic". The verdicts were SIGNOFF OPEN for iccii_osc, whose only open row is model_wake (no model bench yet), and SIGNOFF PASS for iccii_core (DRC in KLayout and Magic, LVS in netgen, capacitance extraction, its two rows and the layout fault). The planted circuit fault of iccii_osc was caught in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole macro oscillates from power-down release and flags ready, typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole macro oscillates from power-down release and flags ready, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Frequency error from 100 kHz at the best trim code of each corner | at least -2, at most 2 | 0.6986 | % | fast_hot | -0.5148 | 0.6986 | met on the schematic |
-| Untrimmed frequency at the nominal trim code (reported, not bound) | no limit | 95.335 | kHz | tt | 79.178 | 117.46 | measured on the schematic (stretch) |
-| Power-down release to amplitude within 10% of final with ready high | at most 25 | 18.005 | cycles | slow_cold | 9.8031 | 18.005 | met on the schematic |
-| Steady output amplitude, peak to peak | at least 255, at most 345 | 322.81 | mV | slow_cold | 295.01 | 322.81 | met on the schematic |
-| Steady output amplitude, peak to peak, mismatch run | at least 255, at most 345 |  | mV |  |  |  | not measured |
-| THD over 32 settled cycles | at most -36 | -40.079 | dBc | fast_hot | -49.818 | -40.079 | met on the schematic |
-| THD over 32 settled cycles, mismatch run | at most -36 |  | dBc |  |  |  | not measured |
-| THD over 32 settled cycles, stretch goal | at most -46 | -40.079 | dBc | fast_hot | -49.818 | -40.079 | missed on the schematic (stretch) |
-| Active supply current | at most 70 | 55.806 | uA | tt | 55.806 | 55.806 | met on the schematic |
-| Power-down current drawn from VDD and VCM together | at most 100 | 5.2009 | nA | fast_hot | 5.2009 | 5.2009 | met on the schematic |
-| Power-down current drawn from VDD and VCM together, stretch goal | at most 20 | 5.2009 | nA | fast_hot | 5.2009 | 5.2009 | met on the schematic (stretch) |
-| Phase margin of each feedback loop with its real load | at least 45 | 56.338 | deg | fast_hot | 56.338 | 67.661 | met on the schematic |
-| Bias reference start-up after power-down release and after a supply ramp | at most 10 | 0.2458 | us | slow_cold | 0 | 0.2458 | met on the schematic |
+| Frequency error from 100 kHz at the best trim code of each corner | at least -2, at most 2 | 0.7782 | % | fast_hot | -0.445 | 0.7782 | met on the schematic |
+| Untrimmed frequency at the nominal trim code (reported, not bound) | no limit | 95.402 | kHz | tt | 79.237 | 117.54 | measured on the schematic (stretch) |
+| Power-down release to amplitude within 10% of final with ready high | at most 25 | 18.317 | cycles | slow_cold | 9.9342 | 18.317 | met on the schematic |
+| Steady output amplitude, peak to peak | at least 255, at most 345 | 321.29 | mV | slow_cold | 299.72 | 321.29 | met on the schematic |
+| Steady output amplitude, peak to peak, mismatch run | at least 255, at most 345 | 329.15 | mV | tt sample 7 | 276.78 | 329.15 | met on the schematic |
+| THD over 32 settled cycles | at most -36 | -39.938 | dBc | fast_hot | -50.035 | -39.938 | met on the schematic |
+| THD over 32 settled cycles, mismatch run | at most -36 | -45.503 | dBc | tt sample 8 | -49.615 | -45.503 | met on the schematic |
+| THD over 32 settled cycles, stretch goal | at most -46 | -39.938 | dBc | fast_hot | -50.035 | -39.938 | missed on the schematic (stretch) |
+| Active supply current | at most 70 | 56.324 | uA | tt | 56.324 | 56.324 | met on the schematic |
+| Power-down current drawn from VDD and VCM together | at most 100 | 4.6961 | nA | fast_hot | 4.6961 | 4.6961 | met on the schematic |
+| Power-down current drawn from VDD and VCM together, stretch goal | at most 20 | 4.6961 | nA | fast_hot | 4.6961 | 4.6961 | met on the schematic (stretch) |
+| Phase margin of each feedback loop with its real load | at least 45 | 56.337 | deg | fast_hot | 56.337 | 67.658 | met on the schematic |
+| Bias reference start-up after power-down release and after a supply ramp | at most 10 | 0.2708 | us | slow_cold | 0 | 0.2708 | met on the schematic |
 | Model wake-up cycle count against transistors | at least -15, at most 15 |  | % |  |  |  | not measured |
+| READY rises once and stays high after a 10 us and a 1 ms supply ramp | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
 The drawn core, from the run above:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the drawn conveyor's follower loop with its next stage as load | at least 45 | 56.338 | deg | fast_hot | 56.338 | 67.661 | met |
-| Drawn bias reference start-up after power-down release | at most 10 | 0.45793 | us | slow_cold | 0.2652 | 0.45793 | met |
+| Phase margin of the drawn conveyor's follower loop with its next stage as load | at least 45 | 56.337 | deg | fast_hot | 56.337 | 67.658 | met |
+| Drawn bias reference start-up after power-down release | at most 10 | 0.45588 | us | slow_cold | 0.26165 | 0.45588 | met |
 
-In the tt mismatch run, six of the ten samples meet every row (282.9 to 325.2 mVpp, -48.4 to -43.3 dBc). Samples 2, 3, 7 and 10 settle at 367.3, 300.8, 303.5 and 314.3 mVpp, but READY never rises, so they print no amplitude or THD and the two mismatch rows stay open (signoff/pending). The design notes give the cause and the attempts.
+In the tt mismatch run every one of the ten samples meets every row, at 276.8 to 329.2 mVpp, -49.6 to -45.5 dBc and 8.6 to 16.8 cycles. The wake bench prints the envelope's overshoot after the kick: 3.3% at tt, 25.6% at slow_cold, 0.9% at fast_hot, and 0.3 to 24.1% over the mismatch samples (24.1% in sample 8, 13.5% in sample 5, under 10% in the rest). The two cases above the 20% we aim at are listed in signoff/pending.
 
 ![Wake-up at tt](doc/wake_tt.png)
 
@@ -124,7 +125,7 @@ drawn core (signoff/iccii_core.toml, kind analog) it also runs DRC in KLayout an
 netgen and a capacitance-only extraction, and signoff/iccii_osc.toml then simulates that extraction.
 Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-The whole `.ci/run` of commit a293c42 took 34 min 38 s of wall time on 8 cores, while other simulations shared those cores, so it is longer than the 30 minutes aimed at. A wake run at tt (the 150 us untrimmed run and the 720 us wake run, one thread) takes about 2 minutes on the extracted core, and about 8 minutes at fast_hot, where the simulator takes about three times as many steps.
+The whole `.ci/run` of commit 30836de took 44 min 39 s of wall time on 8 cores, while other simulations (about six more ngspice runs at a time) shared those cores, so it is well over the 30 minutes aimed at, and its time alone on the machine was not measured. Of that, the macro's spec rows took 35.6 minutes, its planted fault 5.4 minutes and the drawn core's run 4 minutes. A wake run at tt (the 150 us untrimmed run and the 720 us wake run, one thread) takes about 2 minutes on the extracted core, and about 8 minutes at fast_hot, where the simulator takes about three times as many steps.
 
 ## Layout of the repository
 

@@ -73,7 +73,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Second attempt, with the matched conveyor.** With the conveyor of this revision (alpha of 0.989 to 1.005) and the preset at a share of G2, the same ten samples (`signoff sim signoff/iccii_osc.toml wake --corner tt --samples 10`) no longer decay. Before the preset comparator was mended, nine of ten raised READY, sample 2 settled at 367.5 mVpp (above the 345 mVpp limit), and sample 3 settled at 300.8 mVpp with READY low. After the mend, samples 2, 3, 7 and 10 settle (at 367.3, 300.8, 303.5 and 314.3 mVpp) but READY never rises, and the other six meet every row. Those samples had raised READY before only while the ringing envelope swept AMP through the window. The cause is the offset of AMP against AMPREF: AMP is three copies of the hold branch into 4 MOhm, and in benches/reg_char.sp's own ten samples the amplitude at which AMP equals AMPREF (278 to 348 mVpp) strays from the detector's target (282 to 313 mVpp) by -14 to +52 mVpp, against a window of about +/-25 mVpp. Larger tails and mirrors in the error stage (2 to 16 times the area) left both spreads as they were and were reverted.
 - **Where the regulator's mismatch comes from.** Per-device Vt shifts in DC and transient runs of amp_reg, scaled by the kit's Pelgrom constants, gave these spreads before the sizing below. The error stage's offset was 15.8 mV (one sigma) of detector reading, about 22 mVpp. Its largest parts were the PMOS tails XPTA/B (7.1 mV, tail mismatch through half the degeneration), the pair XPA/B (7.1 mV), the np and nn load units (6.6 mV), the folding mirrors (6.2 mV), XO1P (5.4 mV) and XO1N (4.0 mV). The detector added 6.4 mV, and AMP's offset against AMPREF was 22 mV, mostly the hold branch against its copies. The window source XWS also gave 34.5 nA instead of 45 nA, because its L of 11 um differs from its reference's 4 um, so READY's window sat at -41.6/+32.5 mV. The preset share's spread (about 7.5 points) comes mostly from the preset comparator's pair, not from the triode MOS, and that pair cannot grow until the preset loop has its zero: a larger pair without it made the loop ring harder, and fast_hot lost its oscillation after the kick.
 - **Third attempt: the regulator's own offsets.** Probing single samples of the wake run (with the run folder's spice/.spiceinit, without which the samples draw differently) put the rest of the spread in amp_reg. The detector followers and their replicas went to four times the area (8/4 followers, 0.84/16 discharge and replica units), each pair's two tails now feed one node that splits through two 1 MOhm halves of the degeneration, so that the tails' mismatch no longer reaches the input, and the mirror units on np, nn and nmid are 1.5/20 (PMOS) and 2.5/20 (NMOS). The replica tap moved from 0.353 to 0.350 of VCM to keep the nominal target, and READY's window comparators use 8/8 pairs and 1.68/8 mirrors. With the preset comparator's zero in place, the ten samples of the CI run on commit 57a2b0e all raise READY and give 293.2 to 331.7 mVpp, -48.6 to -43.4 dBc and 0.7 to 24.2% of overshoot, and the three corners keep every row. The first CI run of that commit made READY rise twice on the start-up bench's 1 ms supply ramp at fast_hot, which led to the supply detector of bias_ref (see bias_ref) and to the ramp_ready row (see amp_reg and ready_cmp).
-- **Preset held the MOS fully on in one sample.** The supply detector's new devices in bias_ref change the fixed-seed draw of every device after them, so the ten tt samples are a new set. In sample 5 the kicked envelope fell from about 100 mVpp to nothing within three periods, and the untrimmed run found no oscillation. A rerun that saved the preset loop's nodes showed the comparator landing with the hold node at 0.10 V, the triode units dropping 1.7 mV against the 10.15 mV of XRX, so the MOS was fully on at the kick and recovered at only 2 to 3 mV/us. The comparator's input offset in that sample was about 8 mV, against a reference drop of only 10 mV. With the pair at 8/8 the offset fell to about 5 mV and the hold node still touched the rail for 3 us, so most of it comes from the pair. The preset units and XRX now carry 240 nA, which doubles the drop to 20 mV without moving the share. Sample 5 then lands at 0.315 V with no rail. benches/reg_char.sp reads a preset of 24.1%, 25.5% and 22.9% at tt, slow_cold and fast_hot (from 21.7%, 23.1% and 20.9%), and benches/reg_stab.sp gives the preset loop 50.2, 53.1 and 41.9 degrees (from 54.1, 55.6 and 47.0), because its loop gain doubles with the drop.
+- **Preset held the MOS fully on in one sample.** The supply detector's new devices in bias_ref change the fixed-seed draw of every device after them, so the ten tt samples are a new set. In sample 5 the kicked envelope fell from about 100 mVpp to nothing within three periods, and the untrimmed run found no oscillation. A rerun that saved the preset loop's nodes showed the comparator landing with the hold node at 0.10 V, the triode units dropping 1.7 mV against the 10.15 mV of XRX, so the MOS was fully on at the kick and recovered at only 2 to 3 mV/us. The comparator's input offset in that sample was about 8 mV, against a reference drop of only 10 mV. With the pair at 8/8 the offset fell to about 5 mV and the hold node still touched the rail for 3 us, so most of it comes from the pair. The preset units and XRX now carry 240 nA, which doubles the drop to 20 mV without moving the share. Sample 5 then lands at 0.315 V with no rail. benches/reg_char.sp reads a preset of 24.1%, 25.5% and 22.9% at tt, slow_cold and fast_hot (from 21.7%, 23.1% and 20.9%), and benches/reg_stab.sp gives the preset loop 50.2, 53.1 and 41.9 degrees (from 54.1, 55.6 and 47.0), because its loop gain doubles with the drop. In the CI run of commit 30836de, with the supply detector, the 8 us AMP filter and this preset, the ten tt samples give 276.8 to 329.2 mVpp, -49.6 to -45.5 dBc, 8.6 to 16.8 cycles and 0.3 to 24.1% of overshoot, every one with READY high, and the corners give 9.9, 18.3 and 10.8 cycles at tt, slow_cold and fast_hot.
 
 ## Crossings
 
