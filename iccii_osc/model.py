@@ -446,6 +446,19 @@ def loop_margin(params):
             "detector_time_s": detector_time}
 
 
+def loop_step(rates, time, state, h, p):
+    """One fourth-order Runge-Kutta step of the loop's state (envelope, detector, hold, zero, AMP),
+    with the hold and zero nodes inside the supply and AMP inside its clamp."""
+    k1 = rates(time, state)
+    k2 = rates(time + h / 2, state + h / 2 * k1)
+    k3 = rates(time + h / 2, state + h / 2 * k2)
+    k4 = rates(time + h, state + h * k3)
+    state = state + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    state[2:4] = np.clip(state[2:4], 0.0, p["supply"])
+    state[4] = np.clip(state[4], -p["amp_clamp"], p["amp_clamp"])
+    return state
+
+
 def run(regulator):
     """Envelope, detectors, hold and zero nodes, AMP and READY from the kick to the end of the run, on
     fixed RK4 steps, with the extremes of every half cycle."""
@@ -480,13 +493,7 @@ def run(regulator):
     phase, in_window, ready = 0.0, 0.0, False
     record = {"rises": [], "falls": [], "half_times": [], "half_vpp": [], "trace": [], "preset": preset}
     for _ in range(steps):
-        k1 = rates(time, state)
-        k2 = rates(time + h / 2, state + h / 2 * k1)
-        k3 = rates(time + h / 2, state + h / 2 * k2)
-        k4 = rates(time + h, state + h * k3)
-        state = state + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-        state[2:4] = np.clip(state[2:4], 0.0, p["supply"])
-        state[4] = np.clip(state[4], -p["amp_clamp"], p["amp_clamp"])
+        state = loop_step(rates, time, state, h, p)
         time += h
 
         # Half cycles, at the extremes that follow the kick's own

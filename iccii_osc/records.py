@@ -131,13 +131,7 @@ def step_response(params, step_share, before=20e-6, after=500e-6):
     window = (-p["ready_window_below"] - p["ready_hysteresis"], p["ready_window_above"] + p["ready_hysteresis"])
     trace, ready_falls = [], []
     for _ in range(steps):
-        k1 = rates(time, state)
-        k2 = rates(time + h / 2, state + h / 2 * k1)
-        k3 = rates(time + h / 2, state + h / 2 * k2)
-        k4 = rates(time + h, state + h * k3)
-        state = state + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-        state[2:4] = np.clip(state[2:4], 0.0, p["supply"])
-        state[4] = np.clip(state[4], -p["amp_clamp"], p["amp_clamp"])
+        state = model.loop_step(rates, time, state, h, p)
         time += h
         if not window[0] < state[4] < window[1] and not ready_falls:
             ready_falls.append(time)

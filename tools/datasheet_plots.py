@@ -58,12 +58,24 @@ def limits():
     return {row["name"]: row for row in rows}
 
 
+def saved(figure, target):
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+    return target
+
+
+def tt_wake(build):
+    """The tt wake run's folder and its waveforms."""
+    folder = build / "spec" / "wake" / "tt"
+    return folder, spice.read_wrdata(folder / "wake.dat", ["out", "ready", "ivdd", "kick"])
+
+
 # WAKE-UP
 
 def plot_wake(build, run, target):
-    folder = build / "spec" / "wake" / "tt"
+    folder, wave = tt_wake(build)
     code = int(datasheet.printed((folder / "command.log").read_text(), "code"))
-    wave = spice.read_wrdata(folder / "wake.dat", ["out", "ready", "ivdd", "kick"])
     shown = wave["time"] <= WAKE_SHOWN
     time_us = wave["time"][shown] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.5, 3.6), dpi=DPI,
@@ -75,17 +87,13 @@ def plot_wake(build, run, target):
     bottom.set_xlabel("time (us), PD released at 1 us")
     top.set_title(f"Wake-up at tt, code {code}, first {WAKE_SHOWN * 1e6:.0f} us of the wake run\n"
                   f"{source_of(folder)}, {run}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
-    return target
+    return saved(figure, target)
 
 
 # SPECTRUM
 
 def plot_spectrum(build, run, target):
-    folder = build / "spec" / "wake" / "tt"
-    wave = spice.read_wrdata(folder / "wake.dat", ["out", "ready", "ivdd", "kick"])
+    folder, wave = tt_wake(build)
     # Resample at 256 points a period, because at the bench's 64 the simulator's step aliases into lines near -92 dBc.
     frequency, level = datasheet.spectrum(wave["time"], wave["out"], points_per_period=256)
     orders = datasheet.harmonics(level)
@@ -103,10 +111,7 @@ def plot_spectrum(build, run, target):
     axes.set_title(f"Spectrum of OUT at tt, last 32 cycles of the wake run, "
                    f"THD {datasheet.distortion(orders):.1f} dBc\n"
                    f"{source_of(folder)}, {run}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
-    return target
+    return saved(figure, target)
 
 
 # AMPLITUDE AND THD
@@ -143,10 +148,7 @@ def plot_spread(build, run, target):
     panels[1].legend(fontsize=7, loc="upper right")
     figure.suptitle(f"Amplitude and THD at the corners and in the tt mismatch run\n"
                     f"{source_of(build / 'spec' / 'wake' / 'tt')}, {run}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
-    return target
+    return saved(figure, target)
 
 
 # CHARACTERISTICS AND TIMING TABLES
