@@ -8,7 +8,8 @@ res_high_po resistors. A 5-bit bank trims the frequency, an amplitude loop holds
 level, and a ready flag rises once the waveform is good. The macro powers down between
 measurements and wakes in a bounded number of cycles.
 
-The datasheet is [doc/datasheet.md](doc/datasheet.md).
+The datasheet is [doc/datasheet.md](doc/datasheet.md). The oscillator's Python model (iccii_osc/model.py), its equations, its
+agreement with the transistors and its phase-noise estimate are in [doc/model.md](doc/model.md).
 
 ## Block diagram
 
@@ -123,7 +124,10 @@ prints its tables. SHEET_BUILD and SHEET_CORE point it at another run's build fo
 ngspice, magic, netgen, signoff and the klayout module under $PYTHON_EXE, and calls `make test`.
 `make layout` draws iccii and bias_ref into build/gds with layout/draw_core.py, and `make layout-png`
 refreshes the plots in doc/. `make crossings` runs the trim and wake benches at the four crossings of
-tools/crossings.toml, outside CI.
+tools/crossings.toml, outside CI. `make records` runs the model bench and a few fixed-code
+transistor runs at tt, slow_cold and fast_hot, and writes the model's long records (frequency
+against every code, the amplitude loop's answer to a step of G2) into build/records and
+doc/records_frequency.png, also outside CI.
 
 The project needs ngspice, Magic, netgen, KLayout's Python module and the sky130A kit under
 $PDK_ROOT, and `signoff`, the sign-off command installed on this machine. signoff runs the benches
