@@ -158,7 +158,10 @@ were found there. No limit was eased for any of them.
        31 at -5.19%. The transistors alone moved f by about 6.5%.
      - high
      - The new conveyor brings the transistors' own swing to 1.9%, and the bank spans 0.59 to
-       2.02 of nominal G1, sized from the crossings (T5).
+       2.02 of nominal G1, sized from the crossings (T5). On commit 4f67ff7 every crossing
+       trims to within 2% (worst +1.38%), but two still miss THD (-28.3 dBc at ff, 85 C,
+       1.62 V and -33.7 dBc at ss, -40 C, 1.62 V with low passives), which signoff/pending
+       lists.
      - ``make crossings`` (trim and wake at the four crossings of tools/crossings.toml),
        recorded in the design notes
    * - V5
@@ -169,14 +172,18 @@ were found there. No limit was eased for any of them.
        kick waits until the conveyors settle, and the preset comparator's loop is stable
        (V7). In the CI run of commit 30836de tt and fast_hot overshoot by 3.3% and 0.9%,
        but slow_cold (25.6%) and one of the ten mismatch samples (24.1%) stay above the 20%
-       we aimed at, which is listed in signoff/pending.
+       we aimed at, as do the ff, 85 C, high-passives crossing (28.7%) and an unloaded OUT at
+       tt (52.4%) on commit 4f67ff7, which is listed in signoff/pending.
      - overshoot_pct printed by wake at every corner and mismatch sample
    * - V6
      - With VCM fed through 10 kOhm, the tt wake run decayed to no oscillation, because the
        signal currents of R2, R3, R4, the bank and the MOS all return through VCM.
      - medium
-     - The largest source impedance that holds every row is stated in the README's pin table.
-     - wake at tt with ``--at rvcm=1k``, ``3k`` and ``10k``, recorded in the README
+     - The largest source impedance that holds every row is stated in the README's pin table:
+       3 kOhm, where every row is met (12.5 cycles on commit 4f67ff7), while at 10 kOhm READY
+       never rises.
+     - wake at tt with ``--at rvcm=3000,10000`` beside the sign-off run's 1 kOhm, recorded
+       in the README and the datasheet's Application notes
    * - V7
      - benches/stab.sp took the loop gain from the closed-loop gain, assuming matched pairs,
        and reported 75.7 degrees while a 20 mV step at fast_hot overshot 7.6%.
@@ -197,8 +204,12 @@ were found there. No limit was eased for any of them.
      - OUT is X3, so the load adds to G4 (open load at tt gave 93.5 against 97.6 kHz
        untrimmed), and the amplitude follows VCM.
      - low
-     - Both are stated in the README with figures.
-     - wake at tt with ``--at rload=1e12,cload=1f`` and with VCM at 0.80 and 0.90 V
+     - Both are stated in the README and the datasheet with figures: on commit 4f67ff7 the
+       open load gives 91.16 against 95.40 kHz untrimmed, and VCM at 0.80 and 0.90 V gives
+       288.9 and 328.0 mVpp. The open load also overshoots by 52.4% after the kick, which
+       signoff/pending lists.
+     - wake at tt with ``--at rload=1e12 --at cload=1e-15``, each half of the load alone
+       with WAKE_CODE=11, and ``--at vcm=0.80,0.90``
 
 Review of the revised plan
 --------------------------

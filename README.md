@@ -85,26 +85,12 @@ The macro contains no logic block, since its few gates are transistors inside th
 
 ## Using the macro
 
-The VCM pin carries the signal currents of R2, R3, R4, the trim bank and the triode MOS back to the common-mode source, so its source impedance enters the loop. Wake runs at tt with the VCM source at 1 kOhm, 3 kOhm and 10 kOhm (`signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0 --at rvcm=3000,10000`, on commit ab633fe, before the last changes to the regulator's preset loop and mismatch sizing, and not repeated since) gave:
+The datasheet's Application notes hold the runs behind this section and their tables: wake runs at tt with `signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0` and `--at rvcm=3000,10000`, `--at vcm=0.80,0.90` or OUT's load changed, on commit 4f67ff7, whose circuits are those of commit 30836de (extracted conveyors and bias reference, the other blocks as schematics). In short:
 
-| VCM source | Wake cycles | Amplitude | THD | function_ok |
-|---|---|---|---|---|
-| 1 kOhm | 12.8 | 306.4 mVpp | -45.7 dBc | 1 |
-| 3 kOhm | 14.5 | 305.0 mVpp | -45.5 dBc | 1 |
-| 10 kOhm | none | none | none | 0 |
-
-At 10 kOhm the kick decays to about 40 mVpp, the envelope then grows slowly and passes 700 mVpp by the end of the run, and READY never rises. The source must therefore stay at or below 3 kOhm at 100 kHz, which a larger source can meet with a capacitor on VCM (1 nF is 1.6 kOhm at 100 kHz). Decoupled sources were not run.
-
-OUT is the X terminal of the third conveyor, so its load adds to G4 and moves the frequency, and the regulated amplitude is a fixed share of VCM. Wake runs at tt on the same commit (schematic regulator, extracted core, `--at rload=1e12 --at cload=1e-15` and `--at vcm=0.80,0.90`) gave:
-
-| Condition | Untrimmed frequency | Amplitude | THD |
-|---|---|---|---|
-| 2 pF and 1 MOhm (nominal) | 95.33 kHz | 306.4 mVpp | -45.7 dBc |
-| Open load (1 fF, 1 TOhm) | 91.08 kHz | 307.3 mVpp | -48.2 dBc |
-| VCM at 0.80 V | 95.08 kHz | 287.2 mVpp | -47.3 dBc |
-| VCM at 0.90 V | 95.59 kHz | 325.5 mVpp | -44.7 dBc |
-
-The amplitude follows VCM at about 0.38 mVpp per mV. The trim code must be chosen with the real load in place.
+- The VCM pin carries the signal currents of R2, R3, R4, the trim bank and the triode MOS back to the common-mode source, so its source impedance enters the loop. At 3 kOhm every row is met (12.5 cycles, 307.3 mVpp, -45.5 dBc); at 10 kOhm the kick decays to about 39 mVpp, the envelope regrows too slowly and READY never rises. The source must stay at or below 3 kOhm at 100 kHz, which a larger source can meet with a capacitor on VCM (1 nF is 1.6 kOhm at 100 kHz); decoupled sources were not run.
+- OUT is the X terminal of the third conveyor, so its load adds to G4. Removing the nominal 2 pF and 1 MOhm lowers the untrimmed frequency by 4.4% (95.40 to 91.16 kHz), about two trim steps, so the trim code must be chosen with the real load in place.
+- With OUT unloaded the envelope overshoots by 52.4% after the kick (48.9% with the code held at 11), against 3.3% with the nominal load; every row is still met. signoff/pending lists it with the other overshoots above the 20% we aim at.
+- The regulated amplitude is a fixed share of VCM: 288.9 mVpp at 0.80 V and 328.0 mVpp at 0.90 V, about 0.39 mVpp per mV.
 
 With PD low during a supply ramp, the bias reference holds BIAS_OK, and with it the kick, until its supply detector trips, at 1.37 to 1.44 V in a DC sweep of the detector alone at tt, ss and ff at -40 and 85 C. The start-up bench then checks that READY rises once and stays high on a 10 us and a 1 ms ramp at every corner (the project's own ramp_ready row).
 

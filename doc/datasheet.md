@@ -202,28 +202,32 @@ At tt, READY rises on the 1 ms ramp at 1.58 V, below the supply range, with OUT 
 
 ## Application notes
 
-The figures in this section come from earlier wake runs at tt on commit ab633fe (extracted core, schematic regulator), before the last changes to the regulator's preset loop and mismatch sizing. They were not repeated on commit 30836de.
+The figures in this section come from wake runs at tt on commit 4f67ff7, whose circuits are those of commit 30836de (extracted conveyors and bias reference, the other blocks as schematics). The nominal rows are the sign-off run's.
 
-**VCM source.** The VCM pin carries the signal currents of R2, R3, R4, the trim bank and the triode MOS back to the common-mode source, so the source impedance enters the loop. With `signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0 --at rvcm=3000,10000` beside the nominal 1 kOhm:
+**VCM source.** The VCM pin carries the signal currents of R2, R3, R4, the trim bank and the triode MOS back to the common-mode source, so its source impedance enters the loop. Wake runs at tt with the VCM source at 3 kOhm and 10 kOhm (`signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0 --at rvcm=3000,10000` on commit 4f67ff7, whose circuits are those of commit 30836de; extracted conveyors and bias reference, the other blocks as schematics), beside the nominal 1 kOhm of the sign-off run, gave:
 
-| VCM source | Wake-up | Amplitude | THD | function_ok |
-|---|---|---|---|---|
-| 1 kOhm | 12.8 cycles | 306.4 mVpp | -45.7 dBc | 1 |
-| 3 kOhm | 14.5 cycles | 305.0 mVpp | -45.5 dBc | 1 |
-| 10 kOhm | none | none | none | 0 |
+| VCM source | Code | Wake cycles | Amplitude | THD | Overshoot after the kick | function_ok |
+|---|---|---|---|---|---|---|
+| 1 kOhm (sign-off run) | 11 | 9.93 | 308.6 mVpp | -45.9 dBc | 3.3% | 1 |
+| 3 kOhm | 11 | 12.53 | 307.3 mVpp | -45.5 dBc | 1.2% | 1 |
+| 10 kOhm | 10 | none | none | none | none | 0 |
 
-At 10 kOhm the kick decays, the envelope then grows slowly past 700 mVpp, and READY never rises. The source must therefore stay at or below 3 kOhm at 100 kHz. A larger source can meet this with a capacitor on VCM (1 nF is 1.6 kOhm at 100 kHz), but decoupled sources were not run.
+At 10 kOhm the kick's 965 mVpp decays to about 39 mVpp within 100 us of release, the envelope then grows slowly, to 219 mVpp at 700 us, and READY never rises. The source must therefore stay at or below 3 kOhm at 100 kHz, which a larger source can meet with a capacitor on VCM (1 nF is 1.6 kOhm at 100 kHz). Decoupled sources were not run.
 
-**Load and common mode.** OUT is the X terminal of the third conveyor, so its load adds to G4 and moves the frequency, and the regulated amplitude is a fixed share of VCM. With `--at rload=1e12 --at cload=1e-15` and `--at vcm=0.80,0.90`:
+**Load and common mode.** OUT is the X terminal of the third conveyor, so its load adds to G4 and moves the frequency, and the regulated amplitude is a fixed share of VCM. Wake runs at tt on the same commit (`--at rload=1e12 --at cload=1e-15`, `--at vcm=0.80,0.90`, and with the trim code held at 11 by the wake bench's WAKE_CODE, `--at rload=1e12`, `--at cload=1e-15` and both together) gave:
 
-| Condition | Untrimmed frequency | Amplitude | THD |
-|---|---|---|---|
-| 2 pF and 1 MOhm (nominal) | 95.33 kHz | 306.4 mVpp | -45.7 dBc |
-| Open load (1 fF, 1 TOhm) | 91.08 kHz | 307.3 mVpp | -48.2 dBc |
-| VCM at 0.80 V | 95.08 kHz | 287.2 mVpp | -47.3 dBc |
-| VCM at 0.90 V | 95.59 kHz | 325.5 mVpp | -44.7 dBc |
+| Condition | Code | Untrimmed frequency | Amplitude | THD | Overshoot after the kick |
+|---|---|---|---|---|---|
+| 2 pF and 1 MOhm (nominal, sign-off run) | 11 | 95.40 kHz | 308.6 mVpp | -45.9 dBc | 3.3% |
+| Open load (1 fF, 1 TOhm) | 13 | 91.16 kHz | 310.0 mVpp | -48.7 dBc | 52.4% |
+| Open load, code held at 11 | 11 | 91.16 kHz | 310.2 mVpp | -46.1 dBc | 48.9% |
+| Nominal load, code held at 13 | 13 | 95.40 kHz | 308.4 mVpp | -48.4 dBc | 4.0% |
+| 2 pF alone (1 TOhm), code held at 11 | 11 | 91.72 kHz | 309.1 mVpp | -47.0 dBc | 24.5% |
+| 1 MOhm alone (1 fF), code held at 11 | 11 | 94.76 kHz | 309.5 mVpp | -45.4 dBc | 26.6% |
+| VCM at 0.80 V | 11 | 95.15 kHz | 288.9 mVpp | -47.6 dBc | 3.4% |
+| VCM at 0.90 V | 11 | 95.67 kHz | 328.0 mVpp | -44.9 dBc | 3.7% |
 
-Removing the nominal load lowers the untrimmed frequency by 4.5%, about two trim steps. The amplitude follows VCM at about 0.38 mVpp per mV.
+Removing the load lowers the untrimmed frequency by 4.4%, about two trim steps, so the trim code must be chosen with the real load in place. The amplitude follows VCM at about 0.39 mVpp per mV. The 1 MOhm moves the frequency most (its 1 uS is about 9% of G4). With OUT unloaded the envelope overshoots by about half after the kick whatever the code, and either half of the nominal load alone leaves about a quarter: in the open-load run at code 11 the envelope is 140 mVpp 10 to 20 us after release against 250 mVpp with the nominal load at code 13, then grows to 435 mVpp by 50 us, so the net excess of G2 at the kick is larger when OUT is not loaded. The circuit path by which OUT's load damps the kick was not probed. Every row is still met in these runs, and READY is high at their end, but the overshoot is over the 20% we aim at, and the project's list of open items (signoff/pending) holds it.
 
 ## Phase noise
 

@@ -48,6 +48,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Overshoot of 31 to 61% after the kick.** The MOS was off at the kick, so the whole excess of about 7% ran for about three cycles before the loop acted. The hold node is now preset so that the MOS takes a fixed share of G2 (24% by design; benches/reg_char.sp reads 21.7%, 23.1% and 20.9% at tt, slow_cold and fast_hot, against 30.1%, 19.9% and 21.2% before the mismatch sizing), from four triode units that a comparator holds at the drop of a res_high_po at the same current. The kick waits about 5 us after BIAS_OK, because a kick fired before the conveyors settled was followed by X3's own step, which started the core near 150% of its final amplitude.
 - **Ringing at slow_cold.** With the preset, the envelope still overshot by about 37% at slow_cold and rang for several periods. The peak followers discharge by one 2.5 nA unit, so a follower settles to a smaller amplitude in about nUt/droop periods, which lags the loop by several periods at slow_cold, where the MOS's dG/dVg is also largest (about 400% of G2 per volt, against 259% at tt and 105% at fast_hot). The hold capacitors were halved to 0.63 pF, which doubles the droop. Two other attempts were reverted: 5 MOhm of degeneration in the error stage, and a resistor in series with the MOS.
 - **Wake-up away from the best code.** Wake runs forced to a code with WAKE_CODE (`WAKE_CODE=0 signoff sim signoff/iccii_osc.toml wake --corner fast_hot --samples 0`, and code 31 at slow_cold) cover the ends of the bank. fast_hot at code 0 met every row (16.8 cycles, 297.0 mVpp, -36.6 dBc, 21.5% overshoot). slow_cold at code 31 settled at 324.1 mVpp and -44.1 dBc but took 42.7 cycles, with 64.5% of overshoot, so the loop is slowest where the MOS's share and dG/dVg are largest. That code is 9 steps above the code that the slow_cold wake run predicts (22), so no row runs there, but a part trimmed high at the cold end would wake slowly.
+- **Overshoot of 52% with OUT unloaded.** Wake runs at tt with OUT's 2 pF and 1 MOhm removed (commit 4f67ff7, `--at rload=1e12 --at cload=1e-15`) overshoot by 52.4% at their own code 13 and by 48.9% with WAKE_CODE=11, against 3.3% loaded; the 2 pF alone gives 24.5% and the 1 MOhm alone 26.6%, and the nominal load at code 13 gives 4.0%. The waveform of the code-11 run shows a growing envelope, not a ringing loop: 140 mVpp 10 to 20 us after release (250 mVpp loaded at code 13), then growth to 435 mVpp at 40 to 60 us, and the loop brings it to 310 mVpp by 80 us. So the net excess of G2 at the kick is larger without the load, and the preset, which was sized with the nominal load in place, leaves too much of it. The path by which OUT's load damps the kick was not probed, and nothing is fixed yet; signoff/pending lists it under wake_overshoot.
 - **H2 of the triode MOS.** The MOS's gate carries about half of node a's swing, which cancels the square-law term of a triode channel. With its n-well on VCM, the body effect is not symmetric, because the node-a end becomes the source whenever node a is above VCM. In a bench of the MOS alone at the slow_cold operating point, its current carried 8.1% of H2 with an exact half-swing gate drive and the well on VCM, and under 0.01% with the well at the midpoint of node a and VCM. R2 is therefore split in two equal halves, and the midpoint biases the MOS's well. In the wake runs, THD at tt went from -42.7 to -52.0 dBc and at fast_hot from -36.9 to -41.3 dBc, while slow_cold went from -34.1 to -32.8 dBc, because a second H2 source there had partly cancelled the first (see iccii, Z mirror headroom).
 - **Preset comparator offset.** Its NMOS mirror at W = 0.42 um put 6 mV of offset on one tt sample, which moved the preset share. The mirror devices are now 2/8.
 - **Preset comparator rang.** benches/reg_stab.sp (double injection) gives the AMPREF follower 99.5 to 114 degrees, but the preset comparator kept only 7.9 degrees at tt, 36.1 at slow_cold and 2.9 at fast_hot. Its pair drives a high-impedance node whose push-pull output integrated straight onto the 20 pF zero node, so two poles sat inside its 418 kHz crossover at tt, and in the wake runs the hold node cycled between 0.33 and 0.66 V at fast_hot with a period of about 2 us until the kick. The bypass of XRZ during the preset now goes through 40 kOhm, which puts a zero under the crossover, and the output devices are twice as long. reg_stab then gives 54.0, 55.6 and 47.0 degrees at tt, slow_cold and fast_hot (with the AMPREF follower at 114 to 127 degrees), and the wake runs improve with it: 9.8, 18.0 and 10.9 cycles (from 12.8, 18.2 and 18.7) and 5.7%, 28.7% and 0.8% of overshoot (from 0.4%, 34.6% and 23.3%). Series resistors of 10 to 300 kOhm were tried, and a capacitor on the pair's output made it worse, because it moved the crossover below the zero.
@@ -77,15 +78,17 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 ## Crossings
 
-`make crossings` runs trim and wake at the four crossings of tools/crossings.toml, outside CI. The last run, on commit a293c42 (extracted core, schematic regulator before its mismatch sizing, `signoff sim tools/crossings.toml trim wake --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives --samples 0`), gave:
+`make crossings` runs trim and wake at the four crossings of tools/crossings.toml, outside CI. The last run is on commit 4f67ff7, whose circuits are those of commit 30836de (extracted core, schematic regulator with its mismatch sizing, `signoff sim tools/crossings.toml trim wake --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives --samples 0 -j 3`). In that run the wake at ff, 85 C, high passives and the trim at ff, 85 C, 1.62 V passed the bench's 20-minute time-out, with 13 ngspice runs sharing the 8 cores, and gave no figure; both were run again alone on the same commit (`--corner ff_hot_high_passives` for wake, `--corner ff_hot_low_supply` for trim), and their figures below come from those runs.
 
 | Crossing | Trim code and error | Wake | Rows missed |
 |---|---|---|---|
-| ss, -40 C, 1.98 V, high passives | 22, +0.31% | 12.8 cycles, 321.3 mVpp, -49.6 dBc, 13.9% overshoot | none |
-| ff, 85 C, 1.62 V, low passives | 1, +0.01% | 12.0 cycles, 292.7 mVpp, -28.3 dBc, 19.0% overshoot | thd |
-| ss, -40 C, 1.62 V, low passives | 0, +1.31% | 14.8 cycles, 321.6 mVpp, -33.5 dBc, 1.4% overshoot | thd |
-| ff, 85 C, 1.98 V, high passives | 31, -0.32% | 13.3 cycles, 289.8 mVpp, -46.3 dBc, 37.5% overshoot | none |
+| ss, -40 C, 1.98 V, high passives | 22, +0.38% | 12.7 cycles, 319.2 mVpp, -50.2 dBc, 10.0% overshoot | none |
+| ff, 85 C, 1.62 V, low passives | 1, +0.10% | 11.4 cycles, 297.8 mVpp, -28.3 dBc, 11.6% overshoot | thd |
+| ss, -40 C, 1.62 V, low passives | 0, +1.38% | 13.1 cycles, 321.7 mVpp, -33.7 dBc, 1.4% overshoot | thd |
+| ff, 85 C, 1.98 V, high passives | 31, -0.25% | 11.9 cycles, 293.1 mVpp, -46.7 dBc, 28.7% overshoot | none (overshoot over our 20% aim) |
 
-- **THD of -28.3 dBc with fast transistors, 85 C and 1.62 V.** Current probes put the H2 in Z1 (6.0% of G2's current). At that corner the PTAT bias is highest and the lvt PMOS Vsg lowest, so the X-side split cascodes (64/1) sit 31 mV from triode when X sources current at 0.97 V. Their gate is the shared cascode bias, so the X swing's ceiling is about 1.0 V there. In a bench of one conveyor, lowering the Z mirror's degeneration (the slow_cold fix) raises this case's Z H2 from 1.8% to 3.0% at 1.2 uA of bias. The fix needs a separate, higher gate bias for the split cascodes, and is listed in signoff/pending.
-- **THD of -33.5 dBc with slow transistors, -40 C and 1.62 V, low passives.** Here the triode MOS makes the H2, 5.1% of G2's current against a share of 21%, so a quarter of its own current, and Z2 adds 4.4%. The low passives also lower the gate divider's 2 MOhm, which moves the gate drive's phase, but the gate was not probed in this case, so the cause is not settled. Listed in signoff/pending.
+The regulator's mismatch sizing and preset changes of commit 30836de left the two THD misses as they were on commit a293c42 (-28.3 and -33.5 dBc then), and lowered the overshoot at ff, 85 C, high passives from 37.5% to 28.7%.
+
+- **THD of -28.3 dBc with fast transistors, 85 C and 1.62 V.** Current probes on commit a293c42 put the H2 in Z1 (6.0% of G2's current). At that corner the PTAT bias is highest and the lvt PMOS Vsg lowest, so the X-side split cascodes (64/1) sit 31 mV from triode when X sources current at 0.97 V. Their gate is the shared cascode bias, so the X swing's ceiling is about 1.0 V there. In a bench of one conveyor, lowering the Z mirror's degeneration (the slow_cold fix) raises this case's Z H2 from 1.8% to 3.0% at 1.2 uA of bias. The fix needs a separate, higher gate bias for the split cascodes, and is listed in signoff/pending.
+- **THD of -33.5 dBc (-33.7 dBc on commit 4f67ff7) with slow transistors, -40 C and 1.62 V, low passives.** In probes on commit a293c42 the triode MOS makes the H2, 5.1% of G2's current against a share of 21%, so a quarter of its own current, and Z2 adds 4.4%. The low passives also lower the gate divider's 2 MOhm, which moves the gate drive's phase, but the gate was not probed in this case, so the cause is not settled. Listed in signoff/pending.
 - **Earlier runs.** With the first bank the crossings missed the frequency rows (see trim_bank). The first cut's wake at fast_hot and 1.62 V met every row (8.4 cycles, 318 mVpp, -37.4 dBc) with the first conveyor.

@@ -55,15 +55,15 @@ The phase margin comes from the small-signal loop gain at the settled point: the
 
 ## Results at tt
 
-The model bench (benches/model.py, `signoff sim signoff/iccii_osc.toml model --corner tt`, on commit ceb194b) fits the model at its corner and runs the transistors beside it. It finds the code from a short untrimmed run, as the wake bench does, then runs each conveyor's small-signal and Z sections of benches/iccii_char.sp with the load that the core puts on its X node at that code, benches/reg_char.sp whole, a reg_char transient with READY's window nodes saved and a 10 nA step drawn from AMP, and a DC sweep of a copy of the triode MOS's device line. It solves the model from those figures and runs the transistors' own wake-up at the same code. The transistor figures are from the extracted conveyors and bias reference with the other blocks as schematics.
+The model bench (benches/model.py) ran at tt in the sign-off run of commit 1cdd0d1 (`.ci/run` in a fresh clone). It fits the model at its corner and runs the transistors beside it. It finds the code from a short untrimmed run, as the wake bench does, then runs each conveyor's small-signal and Z sections of benches/iccii_char.sp with the load that the core puts on its X node at that code, benches/reg_char.sp whole, a reg_char transient with READY's window nodes saved and a 10 nA step drawn from AMP, and a DC sweep of a copy of the triode MOS's device line. It solves the model from those figures and runs the transistors' own wake-up at the same code. The transistor figures are from the extracted conveyors and bias reference with the other blocks as schematics. The bench prints the wake-up counts, frequencies, amplitudes, the loop's margin and the block figures; READY's rise, the overshoot, the envelope at the kick and the settled MOS share are from `model.wake` on the model_params.json that the same run wrote, and the transistors' READY from its wake.dat.
 
 | Figure | Model | Transistors |
 |---|---|---|
-| Wake-up at code 11 | 8.75 cycles | 9.93 cycles |
-| Error of the model's count (model_wake) | -11.9% | |
+| Wake-up at code 11 | 8.74 cycles | 9.93 cycles |
+| Error of the model's count (model_wake) | -12.0% | |
 | Settled amplitude | 308.4 mVpp | 308.6 mVpp |
 | Settled frequency | 100.76 kHz | 99.56 kHz |
-| READY's rise after release | 86.8 us | 100.8 us |
+| READY's rise after release | 86.7 us | 99.8 us |
 | Overshoot after the kick | 1.2% | 3.3% (wake bench) |
 | Envelope at the kick | -11.0% a cycle | |
 | Settled MOS, presented | 26.9% of G2 | |
@@ -82,12 +82,12 @@ The model bench (benches/model.py, `signoff sim signoff/iccii_osc.toml model --c
 | Arming after BIAS_OK | 9.79 us |
 | Detector gain, target | 0.703, 308.4 mVpp |
 | Kick after release | 7.52 us |
-| AMP at the kick, clamp | 0.198 V, 0.671 V |
-| AMP's time constant | 9.87 us |
-| READY's window | +43.7 mV and -43.7 mV, 14.7 mV of hysteresis |
+| AMP at the kick, clamp | 0.197 V, 0.669 V |
+| AMP's time constant | 9.82 us |
+| READY's window | +43.8 mV and -43.7 mV, 14.7 mV of hysteresis |
 | READY's filter | 40.5 us |
 
-The model's count is 12% short, and nearly all of it is READY. The transistors' envelope falls further after the kick (224 against 265 mVpp 19 us after release) and reaches the target about 14 us later, so AMP enters the window and READY rises later. The model takes the preset's conductance from a 5 mV reading and widens it by a fixed swing law at the kick, and it holds the hold node still until it is armed, so the real preset loop's settling and its swing at the kick are what the model does not see. The frequency is 1.2% high, about what the trim bank's own capacitance on x1 would take (see Not modelled).
+The model's count is 12% short, and nearly all of it is READY. On commit ceb194b, whose run gave the same counts to within 0.01 cycles, the transistors' envelope fell further after the kick (224 against 265 mVpp 19 us after release) and reaches the target about 14 us later, so AMP enters the window and READY rises later. The model takes the preset's conductance from a 5 mV reading and widens it by a fixed swing law at the kick, and it holds the hold node still until it is armed, so the real preset loop's settling and its swing at the kick are what the model does not see. The frequency is 1.2% high, about what the trim bank's own capacitance on x1 would take (see Not modelled).
 
 ## Phase noise
 
@@ -178,6 +178,8 @@ The fault's figures come from `signoff sim signoff/iccii_osc.toml reg_char --cor
 
 The model's preset share therefore moves from 0.241 to 1.479, and its error transconductance from 0.216 to 0.192 uS. The hold node's voltages come from a scratch rerun of the reg_char deck that saved it, which is not kept.
 
-The model bench (`signoff sim signoff/iccii_osc.toml model --corner tt --samples 0`, same commit) gives 8.75 cycles against the transistors' 9.93 on the clean tree (wake_error_pct -11.9%). On the patched copy it stops at its untrimmed transistor run, which finds no whole period, so model_wake gets no value. With the fault's reg_char figures put into the clean run's model_params.json in place of the clean ones, `model.wake` shows the envelope losing 98.7% a cycle at the kick, against 11.0%. It falls from 286 mVpp at the kick to 4.2 mVpp 20 us after release, regrows only after the loop has turned the MOS off, and then overshoots to 1.43 Vpp and cycles, so it has not settled by 720 us and READY never rises. Its envelope turns round 116 us after release, after which the transistors' untrimmed run below has too little time left to show whether they regrow the same way.
+The model bench (`signoff sim signoff/iccii_osc.toml model --corner tt --samples 0`, same commit) gave 8.75 cycles against the transistors' 9.93 on the clean tree (wake_error_pct -11.9%). On the patched copy it stops at its untrimmed transistor run, which finds no whole period, so model_wake gets no value. With the fault's reg_char figures put into the clean run's model_params.json in place of the clean ones, `model.wake` shows the envelope losing 98.7% a cycle at the kick, against 11.0%. It falls from 286 mVpp at the kick to 4.2 mVpp 20 us after release, regrows only after the loop has turned the MOS off, and then overshoots to 1.43 Vpp and cycles, so it has not settled by 720 us and READY never rises. Its envelope turns round 116 us after release, after which the transistors' untrimmed run below has too little time left to show whether they regrow the same way.
 
 On the transistors, the wake bench (`signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0`, extracted conveyors and bias reference) prints function_ok = 0 on the patched copy. Its untrimmed run shows OUT falling from 108 mVpp (10 to 20 us after the start of the run) to 5.0 mVpp (20 to 30 us) and 0.14 mVpp (40 to 50 us), with no crossing of its mean after 50 us and READY low throughout. The bench stops there, so the 720 us wake run was not made with the fault.
+
+In the sign-off run of commit 1cdd0d1 (`.ci/run` in a fresh clone), signoff's faults check applied the patch to a copy and reported it "caught by spec:function_tt: 0 (at least 1) at tt": the wake bench found no whole period in its untrimmed run. The same check caught the first circuit fault, tests/faults/reset_phase.patch, by the same row.
