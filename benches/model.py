@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from iccii_osc import measure, model, spice, trim  # noqa: E402
-from osc_run import RELEASE, transient  # noqa: E402
+from osc_run import RELEASE, passives, transient  # noqa: E402
 
 BENCHES = spice.ROOT / "benches"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
@@ -180,6 +180,10 @@ def main():
     print(f"code = {code}")
 
     # BLOCK FIGURES
+    # The core's resistors and capacitors scale from the model's component values as R3 and C2 do here.
+    measured = passives(folder)
+    resistor_scale = measured["r3_kohm"] * 1e3 / model.COMPONENTS["r3"]
+    capacitor_scale = measured["c2_pf"] * 1e-12 / model.COMPONENTS["c2"]
     conveyors = {k: conveyor_figures(folder, k, code, vdd) for k in model.CONVEYORS}
     log = spice.run(block_deck(BENCHES / "reg_char.sp"), folder, "reg_char")
     regulator = figures_of(log, REG_FIGURES, "reg_char")
@@ -188,6 +192,8 @@ def main():
     for k, figures in conveyors.items():
         print("note: X{} alpha {alpha:.5f}, beta {beta:.5f}, lags {lag_x_deg:.3f} and {lag_z_deg:.3f} deg, "
               "Z {gz_us:.4f} uS".format(k, **figures))
+    print(f"note: passives R3 {measured['r3_kohm']:.3f} kOhm and C2 {measured['c2_pf']:.3f} pF, "
+          f"scales {resistor_scale:.4f} and {capacitor_scale:.4f} of the model's values")
     print("note: reg_char preset {preset_pct:.2f}%, arming {arm_us:.2f} us, target {amp_target_mvpp:.1f} mVpp"
           .format(**regulator))
     print("note: ready_char AMP {amp_at_kick:.3f} V at the kick, clamp {amp_clamp:.3f} V, window +{ready_window_above:.4f} "
@@ -203,8 +209,13 @@ def main():
     kick_delay = float(kicks[0]) - RELEASE
 
     # MODEL
-    params = model.nominal_parameters(code, iccii_char=conveyors, reg_char=regulator)
+    params = model.nominal_parameters(code, iccii_char=conveyors, reg_char=regulator,
+                                      resistor_scale=resistor_scale, capacitor_scale=capacitor_scale)
     params.update(ready, **mos, kick_delay=kick_delay)
+    if params["arm_delay"] < 0:
+        # The loop is armed before the kick (fast_hot), so the model's loop runs from the kick.
+        print(f"note: arming {params['arm_delay'] * 1e6:.2f} us after the kick is taken as 0")
+        params["arm_delay"] = 0.0
     params["amp_offset_at_kick"] = params.pop("amp_at_kick")
     params.pop("reading_at_kick")
     (folder / "model_params.json").write_text(json.dumps({"code": code, "params": params}, indent=1) + "\n")

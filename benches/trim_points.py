@@ -8,24 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from iccii_osc import measure, spice, trim  # noqa: E402
-from osc_run import RELEASE, transient  # noqa: E402
+from osc_run import RELEASE, passives, transient  # noqa: E402
 
 CODES = (0, 16, 31)
-
-# One R3 and one C2 of the core, each at the common mode, with R3's body on VSS as drawn
-PASSIVES = """\
-VRA ra 0 {vcm}
-VRB rb 0 {vcm - 0.05}
-XR3 ra rb 0 sky130_fd_pr__res_high_po w=0.35 l=63.07
-VC2 cn 0 dc {vcm} ac 1
-XC2 cn 0 sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
-"""
-PASSIVES_CONTROL = ["op",
-                    "let r3_kohm = 0.05 / abs(i(vrb)) / 1e3",
-                    "print r3_kohm",
-                    "ac lin 1 100k 100k",
-                    "let c2_pf = abs(i(vc2)) / (2 * pi * 100e3) * 1e12",
-                    "print c2_pf"]
 
 
 def codes_asked():
@@ -48,12 +33,8 @@ def main():
     codes = codes_asked()
 
     # PASSIVES
-    text = "\n".join(["* iccii_osc passives at this corner", *spice.header_lines(), PASSIVES,
-                      ".control", "set num_threads=1", *PASSIVES_CONTROL, ".endc", ".end"]) + "\n"
-    log = spice.run(text, folder, "passives")
-    for line in log.splitlines():
-        if line.strip().startswith(("r3_kohm", "c2_pf")):
-            print(line.strip())
+    for name, value in passives(folder).items():
+        print(f"{name} = {value:.6g}")
 
     # FREQUENCY AT EACH CODE
     # As the trim bench reads it: 150 us from release, the last ten periods after the first 50 us.

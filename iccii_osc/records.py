@@ -61,20 +61,6 @@ def at_code(params, fitted_code, code):
             "companion_conductance": model.COMPONENTS["companion_share"] * branches}
 
 
-def at_corner(params, code, resistor_scale, capacitor_scale):
-    """The parameter set with the passives scaled, each entry as nominal_parameters scales it."""
-    if not (resistor_scale > 0 and capacitor_scale > 0):
-        raise ValueError("resistor and capacitor scales must be positive")
-    nominal = model.nominal_parameters(code)
-    scaled = model.nominal_parameters(code, resistor_scale=resistor_scale, capacitor_scale=capacitor_scale)
-    result = dict(params)
-    for name, value in nominal.items():
-        if name in model.TABLES or value == 0 or scaled[name] == value:
-            continue
-        result[name] = params[name] * scaled[name] / value
-    return result
-
-
 def settled_frequency(params):
     """Frequency of the core with the MOS where the amplitude loop settles it."""
     regulator = model.Regulator(params)

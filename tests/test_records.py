@@ -52,25 +52,11 @@ def test_at_code_follows_the_bank():
         records.at_code(params, 11, 32)
 
 
-def test_at_corner_scales_each_passive_its_own_way():
-    params = model.nominal_parameters(11)
-    scaled = records.at_corner(params, 11, 1.1, 0.9)
-    assert scaled["g2"] == pytest.approx(params["g2"] / 1.1)
-    assert scaled["c2"] == pytest.approx(params["c2"] * 0.9)
-    assert scaled["zero_resistance"] == pytest.approx(params["zero_resistance"] * 1.1)
-    assert scaled["detector_droop"] == pytest.approx(params["detector_droop"] / 0.9)
-    assert scaled["amp_transresistance"] * scaled["error_transconductance"] == pytest.approx(
-        params["amp_transresistance"] * params["error_transconductance"])
-    for fixed in ("alpha2", "load_capacitance", "node_a_capacitance", "mos_conductances", "target_vpp"):
-        assert scaled[fixed] == params[fixed]
-    assert records.at_corner(params, 11, 1.0, 1.0) == params
-
-
 @pytest.mark.parametrize("resistor_scale, capacitor_scale", [(1.1, 1.0), (1.0, 1.1), (0.9, 1.05)])
 def test_frequency_goes_as_one_over_rc(resistor_scale, capacitor_scale):
-    params = model.nominal_parameters(11)
-    base = records.settled_frequency(params)
-    scaled = records.settled_frequency(records.at_corner(params, 11, resistor_scale, capacitor_scale))
+    base = records.settled_frequency(model.nominal_parameters(11))
+    scaled = records.settled_frequency(model.nominal_parameters(11, resistor_scale=resistor_scale,
+                                                                capacitor_scale=capacitor_scale))
     assert scaled / base == pytest.approx(1 / (resistor_scale * capacitor_scale), rel=0.02)
 
 

@@ -70,18 +70,13 @@ def bench_log(out, bench, corner):
 
 # RECORDS OF ONE CORNER
 
-def fitted_set(out, corner, notes):
-    """The model bench's fitted set and code. A negative arming delay is taken as zero, since the
-    records start armed and the delay enters neither of them."""
+def fitted_set(out, corner):
+    """The model bench's fitted set and code, at the corner's own passives."""
     path = corner_folder(out, "model", corner) / "model_params.json"
     if not path.exists():
         raise ValueError(f"model at {corner}: no model_params.json")
     fitted = json.loads(path.read_text())
-    params = fitted["params"]
-    if params["arm_delay"] < 0:
-        notes.append(f"model at {corner}: arm_delay of {params['arm_delay'] * 1e6:.2f} us from reg_char is taken as 0")
-        params["arm_delay"] = 0.0
-    return int(fitted["code"]), params
+    return int(fitted["code"]), fitted["params"]
 
 
 def bench_failure(log):
@@ -103,18 +98,16 @@ def transistor_at_fitted_code(out, corner):
     return measure.frequency(run["time"][after], run["out"][after]) / 1e3
 
 
-def frequency_sweep(params, code, scales):
-    """Model frequency (kHz) at every code, with the corner's passives and as the bench fitted it."""
+def frequency_sweep(params, code):
+    """Model frequency (kHz) at every code, from the set that the bench fitted at the corner's passives."""
     rows = []
     for other in trim.CODES:
         row = {"code": other}
-        at_code = records.at_code(params, code, other)
-        for name, values in (("model_khz", records.at_corner(at_code, other, *scales)), ("fitted_khz", at_code)):
-            try:
-                row[name] = records.settled_frequency(values) / 1e3
-            except ValueError as error:
-                row[name] = float("nan")
-                row[f"{name}_reason"] = str(error)
+        try:
+            row["model_khz"] = records.settled_frequency(records.at_code(params, code, other)) / 1e3
+        except ValueError as error:
+            row["model_khz"] = float("nan")
+            row["model_khz_reason"] = str(error)
         rows.append(row)
     return rows
 
@@ -132,8 +125,11 @@ def transistor_points(out, corner):
 
 
 def corner_records(out, corner, scales, notes):
-    code, params = fitted_set(out, corner, notes)
+    code, params = fitted_set(out, corner)
     log = bench_log(out, "model", corner)
+    # The bench's notes on the passives it scaled by and on an arming taken as 0
+    notes += [f"model at {corner}: {line.strip()[6:]}" for line in log.splitlines()
+              if line.startswith(("note: passives", "note: arming"))]
     printed = {}
     for name in ("model_wake_cycles", "tran_wake_cycles", "wake_error_pct", "loop_pm_deg"):
         try:
@@ -145,14 +141,13 @@ def corner_records(out, corner, scales, notes):
         points.setdefault(code, transistor_at_fitted_code(out, corner))
     except (ValueError, measure.MeasureError, spice.SimulationError) as error:
         missing.append(f"code {code}: {error}")
-    sweep = frequency_sweep(params, code, scales[corner])
+    sweep = frequency_sweep(params, code)
     errors = {other: records.error_pct(sweep[other]["model_khz"], khz) for other, khz in points.items()}
 
     steps = {}
-    scaled = records.at_corner(params, code, *scales[corner])
     for share in STEPS:
         try:
-            response = records.step_response(scaled, share)
+            response = records.step_response(params, share)
             steps[share] = {**records.step_figures(response["time"], response["envelope"], band=BAND),
                             "response": response}
         except (ValueError, measure.MeasureError) as error:
@@ -166,11 +161,11 @@ def corner_records(out, corner, scales, notes):
 def write_frequency_csv(path, results):
     with path.open("w", newline="") as file:
         writer = csv.writer(file)
-        writer.writerow(["corner", "code", "model_khz", "model_nominal_passives_khz", "transistor_khz"])
+        writer.writerow(["corner", "code", "model_khz", "transistor_khz"])
         for corner, result in results.items():
             for row in result["sweep"]:
                 point = result["points"].get(row["code"])
-                writer.writerow([corner, row["code"], f"{row['model_khz']:.4f}", f"{row['fitted_khz']:.4f}",
+                writer.writerow([corner, row["code"], f"{row['model_khz']:.4f}",
                                  "" if point is None else f"{point:.4f}"])
 
 
@@ -211,7 +206,7 @@ def markdown(results, failures, notes, runs):
                          f"| {model_khz:.2f} | {result['errors'][code]:+.2f} |")
 
     lines += ["", "| Corner | Fitted code | Model at code 0 (kHz) | Model at code 31 (kHz) | Codes within 2% | "
-              "Worst error (%) | Fitted passives at fitted code (kHz) |", "|---|---|---|---|---|---|---|"]
+              "Worst error (%) |", "|---|---|---|---|---|---|"]
     for corner, result in results.items():
         sweep = result["sweep"]
         inside = [row["code"] for row in sweep if abs(row["model_khz"] / 100 - 1) <= 0.02]
@@ -222,7 +217,7 @@ def markdown(results, failures, notes, runs):
         except ValueError:
             worst = "none"
         lines.append(f"| {corner} | {result['code']} | {sweep[0]['model_khz']:.2f} | {sweep[31]['model_khz']:.2f} "
-                     f"| {span} | {worst} | {sweep[result['code']]['fitted_khz']:.2f} |")
+                     f"| {span} | {worst} |")
 
     lines += ["", "| Corner | Model wake-up (cycles) | Transistor wake-up (cycles) | Error (%) | Loop margin (deg) | Bench |",
               "|---|---|---|---|---|---|"]
@@ -315,9 +310,8 @@ def main():
             failures.append(f"model at {corner}: {result['failure']}")
         failures += [f"transistors at {corner}, {reason}" for reason in result["missing"]]
         for row in result["sweep"]:
-            for name in ("model_khz", "fitted_khz"):
-                if f"{name}_reason" in row:
-                    failures.append(f"model at {corner}, code {row['code']} ({name}): {row[f'{name}_reason']}")
+            if "model_khz_reason" in row:
+                failures.append(f"model at {corner}, code {row['code']}: {row['model_khz_reason']}")
 
     write_frequency_csv(out / "frequency.csv", results)
     write_step_csv(out / "step.csv", results)
