@@ -187,24 +187,17 @@ def steps(time, *edges):
     return level
 
 
-def test_wake_timing_known():
+@pytest.mark.parametrize("kick_edges, ready_edges, kick_us, ready_us, rises", [
+    (((6.7e-6, 1.8),), ((101e-6, 1.8),), 5.7, 100.0, 1),
+    # a kick pulse before release is not the kick, and READY's second rise is counted
+    (((0.2e-6, 1.8), (0.5e-6, 0.0), (6.0e-6, 1.8)), ((50e-6, 1.8), (60e-6, 0.0), (120e-6, 1.8)), 5.0, 49.0, 2),
+])
+def test_wake_timing(kick_edges, ready_edges, kick_us, ready_us, rises):
     time = np.linspace(0, 200e-6, 20001)
-    kick = steps(time, (6.7e-6, 1.8))
-    ready = steps(time, (101e-6, 1.8))
-    timing = datasheet.wake_timing(time, ready, kick, 1.8, 1e-6)
-    assert timing["kick_us"] == pytest.approx(5.7, abs=0.02)
-    assert timing["ready_us"] == pytest.approx(100.0, abs=0.02)
-    assert timing["ready_rises"] == 1
-
-
-def test_wake_timing_counts_rises_after_release():
-    time = np.linspace(0, 200e-6, 20001)
-    kick = steps(time, (0.2e-6, 1.8), (0.5e-6, 0.0), (6.0e-6, 1.8))
-    ready = steps(time, (50e-6, 1.8), (60e-6, 0.0), (120e-6, 1.8))
-    timing = datasheet.wake_timing(time, ready, kick, 1.8, 1e-6)
-    assert timing["kick_us"] == pytest.approx(5.0, abs=0.02)
-    assert timing["ready_us"] == pytest.approx(49.0, abs=0.02)
-    assert timing["ready_rises"] == 2
+    timing = datasheet.wake_timing(time, steps(time, *ready_edges), steps(time, *kick_edges), 1.8, 1e-6)
+    assert timing["kick_us"] == pytest.approx(kick_us, abs=0.02)
+    assert timing["ready_us"] == pytest.approx(ready_us, abs=0.02)
+    assert timing["ready_rises"] == rises
 
 
 def test_wake_timing_no_ready():

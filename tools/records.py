@@ -17,12 +17,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from iccii_osc import measure, records, spice, trim  # noqa: E402
+from iccii_osc import measure, model, records, spice, trim  # noqa: E402
 from osc_run import RELEASE  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 RUNS = {"model": "signoff/iccii_osc.toml", "trim_points": "tools/records.toml"}
 POINT_CODES = (0, 16, 31)
+WAKE_CODES = (0, 8, 16, 24, 31)  # codes of the model's wake-up table, beside each corner's fitted code
 STEPS = (0.02, -0.02, 0.05, -0.05)  # G2 steps, as a share of G2
 BAND = 0.01            # settling band, a share of the final envelope
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -99,14 +100,19 @@ def transistor_at_fitted_code(out, corner):
 
 
 def frequency_sweep(params, code):
-    """Model frequency (kHz) at every code, from the set that the bench fitted at the corner's passives."""
+    """Model frequency (kHz) at every code, from the set that the bench fitted at the corner's passives,
+    and the model's wake-up there: its count, the envelope's growth a cycle at the kick and its overshoot."""
     rows = []
     for other in trim.CODES:
         row = {"code": other}
+        at_code = records.at_code(params, code, other)
         try:
-            row["model_khz"] = records.settled_frequency(records.at_code(params, code, other)) / 1e3
+            row["model_khz"] = records.settled_frequency(at_code) / 1e3
+            wake = model.wake(at_code)
+            row.update(wake_cycles=wake["wake_cycles"], kick_growth_pct=100 * wake["kick_growth_per_cycle"],
+                       overshoot_pct=wake["overshoot_pct"])
         except ValueError as error:
-            row["model_khz"] = float("nan")
+            row.setdefault("model_khz", float("nan"))
             row["model_khz_reason"] = str(error)
         rows.append(row)
     return rows
@@ -161,12 +167,15 @@ def corner_records(out, corner, scales, notes):
 def write_frequency_csv(path, results):
     with path.open("w", newline="") as file:
         writer = csv.writer(file)
-        writer.writerow(["corner", "code", "model_khz", "transistor_khz"])
+        writer.writerow(["corner", "code", "model_khz", "transistor_khz", "model_wake_cycles", "model_kick_growth_pct",
+                         "model_overshoot_pct"])
         for corner, result in results.items():
             for row in result["sweep"]:
                 point = result["points"].get(row["code"])
+                wake = [f"{row[name]:.4f}" if name in row else "" for name in
+                        ("wake_cycles", "kick_growth_pct", "overshoot_pct")]
                 writer.writerow([corner, row["code"], f"{row['model_khz']:.4f}",
-                                 "" if point is None else f"{point:.4f}"])
+                                 "" if point is None else f"{point:.4f}", *wake])
 
 
 def write_step_csv(path, results):
@@ -225,6 +234,15 @@ def markdown(results, failures, notes, runs):
         printed = result["printed"]
         lines.append(f"| {corner} | {printed['model_wake_cycles']:.2f} | {printed['tran_wake_cycles']:.2f} "
                      f"| {printed['wake_error_pct']:+.1f} | {printed['loop_pm_deg']:.1f} | {result['failure'] or 'finished'} |")
+
+    lines += ["", "| Corner | Code | Model wake-up (cycles) | Envelope at the kick (% a cycle) | Overshoot (%) |",
+              "|---|---|---|---|---|"]
+    for corner, result in results.items():
+        for row in result["sweep"]:
+            if row["code"] in WAKE_CODES or row["code"] == result["code"]:
+                wake = ("no count | | " if "wake_cycles" not in row else
+                        f"{row['wake_cycles']:.2f} | {row['kick_growth_pct']:+.1f} | {row['overshoot_pct']:.1f}")
+                lines.append(f"| {corner} | {row['code']} | {wake} |")
 
     lines += ["", "| Corner | G2 step | Excursion (%) | Overshoot (% of excursion) | Settling to 1% (us) | READY |",
               "|---|---|---|---|---|---|"]
