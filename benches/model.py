@@ -244,8 +244,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "model", (measure.MeasureError,))

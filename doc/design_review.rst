@@ -32,7 +32,8 @@ specification added cases S1 to S4. No limit was eased for any of them.
        until the kick, READY a filtered 90 to 110% window.
      - function_ok at every corner; overshoot_pct printed by wake; the amplitude loop's phase
        margin from the model at the settled point (amplitude_loop_margin, 58.6 degrees at tt
-       in the model bench)
+       in the model bench of the sign-off run; ``make records`` on commit 8eee441 gives 46.4
+       degrees at slow_cold and 67.9 at fast_hot, recorded in the model notes)
    * - R3
      - In power-down R4 still ties OUT to VCM, and the 1 MOhm load draws 0.79 uA from the
        VCM source at fast_hot, unseen by a bench that reads VDD alone.
@@ -66,7 +67,9 @@ specification added cases S1 to S4. No limit was eased for any of them.
      - wake_cycles from interpolated times (the later of band entry and READY's rise) times
        f, and a kick of about 95%.
      - wake at tt; the model bench's own transistor wake-up against the model's count
-       (model_wake, -11.9% at tt)
+       (model_wake, -12.0% at tt in the sign-off run). ``make records`` also runs it at
+       slow_cold (-41.9%, the model misses the transistors' ringing there) and fast_hot
+       (-8.0%), recorded in the model notes
    * - R8
      - The CI budget, recomputed at about 48 CPU-minutes, does not fit 30 minutes on two
        cores if the wake run is slower than planned.
@@ -239,7 +242,10 @@ Review of the revised plan
        BIAS_OK waits for the bias reference's supply detector, which trips at 1.37 to 1.44 V.
      - wake at every corner with overshoot printed; wake at fast_hot and code 0 and at
        slow_cold and code 31 (``WAKE_CODE``), recorded in the design notes; startup's 1 ms
-       supply ramp (ramp_ready row, met at every corner in the CI run of commit 30836de)
+       supply ramp (ramp_ready row, met at every corner in the CI run of commit 30836de); the
+       model's wake-up at every code and corner (``make records``), which puts the envelope at
+       the kick from -41% a cycle at code 0 to +15% at code 31 at tt and the overshoot above
+       20% from about code 24 at tt and code 16 at fast_hot, recorded in the model notes
    * - T3
      - Matching-sized output devices slow the follower, and each follower's lag adds about
        G2*phi of excess.
@@ -259,3 +265,7 @@ Review of the revised plan
      - medium
      - Bank sized from the crossings, with the transistors' own swing held near 2%.
      - ``make crossings``, recorded in the design notes
+
+The oscillator's model (iccii_osc/model.py, described in the model notes) now stands in the
+covering runs of four findings: R2's amplitude-loop margin, R7's wake-up count against the
+transistors, T2's wake-up gain over the trim codes and T3's follower lag, each as its row says.

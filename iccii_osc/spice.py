@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -76,3 +77,13 @@ def read_wrdata(path, names):
     if data.shape[1] != 2 * len(names):
         raise SimulationError(f"{path}: {data.shape[1]} columns, {2 * len(names)} expected")
     return {"time": data[:, 0], **{name: data[:, 2 * i + 1] for i, name in enumerate(names)}}
+
+
+def bench_main(main, name, errors=()):
+    """Exit with a command bench's status; a simulation error, a value error or one of errors fails the
+    bench with one line that names it."""
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, *errors) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -44,7 +44,7 @@ agreement with the transistors and its phase-noise estimate are in [doc/model.md
 
 ## Results
 
-The tables are build/signoff/iccii_osc/spec/table.md and build/signoff/iccii_core/spec/table.md of the sign-off run that `.ci/run` made in a fresh clone of commit 30836de, with an empty HOME. In signoff/iccii_osc.toml the conveyors and bias_ref are simulated from their extracted layout (capacitance only), while amp_reg, ready_cmp, trim_bank and kick are still schematics with junction areas and the estimated wire loads of the top, which is why signoff labels the macro's rows "on the schematic". The verdicts were SIGNOFF OPEN for iccii_osc, whose only open row is model_wake (no model bench yet), and SIGNOFF PASS for iccii_core (DRC in KLayout and Magic, LVS in netgen, capacitance extraction, its two rows and the layout fault). The planted circuit fault of iccii_osc was caught in the same run.
+The tables are build/signoff/iccii_osc/spec/table.md and build/signoff/iccii_core/spec/table.md of the sign-off run that `.ci/run` made in a fresh clone of commit 8eee441, with an empty HOME. In signoff/iccii_osc.toml the conveyors and bias_ref are simulated from their extracted layout (capacitance only), while amp_reg, ready_cmp, trim_bank and kick are still schematics with junction areas and the estimated wire loads of the top, which is why signoff labels the macro's rows "on the schematic". The verdicts were SIGNOFF PASS for iccii_osc, every binding row met (the THD stretch goal of -46 dBc, which gates nothing, is missed at fast_hot and by 0.1 dB at tt), the model's wake-up against the transistors (model_wake, -11.96% at tt) and the amplitude loop's margin from the model (58.65 degrees at tt) among them, and SIGNOFF PASS for iccii_core (DRC in KLayout and Magic, LVS in netgen, capacitance extraction, its two rows and the layout fault). Both planted circuit faults of iccii_osc were caught in the same run. signoff does not read signoff/pending, so the open items there (below) stand beside these verdicts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,8 +63,9 @@ The tables are build/signoff/iccii_osc/spec/table.md and build/signoff/iccii_cor
 | Power-down current drawn from VDD and VCM together, stretch goal | at most 20 | 4.6961 | nA | fast_hot | 4.6961 | 4.6961 | met on the schematic (stretch) |
 | Phase margin of each feedback loop with its real load | at least 45 | 56.337 | deg | fast_hot | 56.337 | 67.658 | met on the schematic |
 | Bias reference start-up after power-down release and after a supply ramp | at most 10 | 0.2708 | us | slow_cold | 0 | 0.2708 | met on the schematic |
-| Model wake-up cycle count against transistors | at least -15, at most 15 |  | % |  |  |  | not measured |
+| Model wake-up cycle count against transistors | at least -15, at most 15 | -11.96 | % | tt | -11.96 | -11.96 | met on the schematic |
 | READY rises once and stays high after a 10 us and a 1 ms supply ramp | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Phase margin of the amplitude loop, from the model | at least 45 | 58.65 | deg | tt | 58.65 | 58.65 | met on the schematic |
 
 The drawn core, from the run above:
 
@@ -73,7 +74,7 @@ The drawn core, from the run above:
 | Phase margin of the drawn conveyor's follower loop with its next stage as load | at least 45 | 56.337 | deg | fast_hot | 56.337 | 67.658 | met |
 | Drawn bias reference start-up after power-down release | at most 10 | 0.45588 | us | slow_cold | 0.26165 | 0.45588 | met |
 
-In the tt mismatch run every one of the ten samples meets every row, at 276.8 to 329.2 mVpp, -49.6 to -45.5 dBc and 8.6 to 16.8 cycles. The wake bench prints the envelope's overshoot after the kick: 3.3% at tt, 25.6% at slow_cold, 0.9% at fast_hot, and 0.3 to 24.1% over the mismatch samples (24.1% in sample 8, 13.5% in sample 5, under 10% in the rest). The two cases above the 20% we aim at are listed in signoff/pending.
+In the tt mismatch run every one of the ten samples meets every row, at 276.8 to 329.2 mVpp, -49.6 to -45.5 dBc and 8.6 to 16.8 cycles. The wake bench prints the envelope's overshoot after the kick: 3.3% at tt, 25.6% at slow_cold, 0.9% at fast_hot, and 0.3 to 24.1% over the mismatch samples (24.1% in sample 8, 13.5% in sample 5, under 10% in the rest). Those two cases above the 20% we aim at, and the crossing and open-load cases of the design notes and of Using the macro, are listed in signoff/pending.
 
 ![Wake-up at tt](doc/wake_tt.png)
 
@@ -122,7 +123,7 @@ drawn core (signoff/iccii_core.toml, kind analog) it also runs DRC in KLayout an
 netgen and a capacitance-only extraction, and signoff/iccii_osc.toml then simulates that extraction.
 Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-The whole `.ci/run` of commit 30836de took 44 min 39 s of wall time on 8 cores, while other simulations (about six more ngspice runs at a time) shared those cores, so it is well over the 30 minutes aimed at, and its time alone on the machine was not measured. Of that, the macro's spec rows took 35.6 minutes, its planted fault 5.4 minutes and the drawn core's run 4 minutes. A wake run at tt (the 150 us untrimmed run and the 720 us wake run, one thread) takes about 2 minutes on the extracted core, and about 8 minutes at fast_hot, where the simulator takes about three times as many steps.
+The whole `.ci/run` of commit 8eee441 took 57 min 4 s of wall time on 8 cores, while three to five more ngspice runs (the long records and wake runs at fixed codes) shared those cores, so it is well over the 30 minutes aimed at, and its time alone on the machine was not measured. Of that, the macro's spec rows took 46.1 minutes, its two planted faults 7.2 minutes and the drawn core's run about 4 minutes. A wake run at tt (the 150 us untrimmed run and the 720 us wake run, one thread) takes about 2 minutes on the extracted core with the machine otherwise idle, and about 8 minutes at fast_hot, where the simulator takes about three times as many steps; both were measured on earlier commits.
 
 ## Layout of the repository
 

@@ -56,7 +56,7 @@ The amplitude is a fixed share of VCM, and the load on OUT adds to G4 (see Appli
 
 ## Electrical characteristics
 
-The figures below come from the sign-off run of commit 30836de (`.ci/run` in a fresh clone), and are read from the spec/values.csv that signoff writes for each configuration. Typical is the tt corner. Min and max are taken over the three corners and, where a row has them, the ten fixed-seed mismatch samples at tt. That run's verdicts were SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the macro, whose one open row is the model's wake-up against the transistors, listed in signoff/pending because the run has no model bench.
+The figures below come from the sign-off run of commit 8eee441 (`.ci/run` in a fresh clone), and are read from the spec/values.csv that signoff writes for each configuration. Typical is the tt corner. Min and max are taken over the three corners and, where a row has them, the ten fixed-seed mismatch samples at tt. That run's verdicts were SIGNOFF PASS for the drawn core and SIGNOFF PASS for the macro. The project's list of open items (signoff/pending), which signoff does not read, still holds cases outside the sign-off corners: two crossings of the ranges that miss THD, overshoots above the 20% we aim at, a slow wake-up at slow_cold and code 31, and the quadrature output, which is not built.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -88,8 +88,9 @@ VCM is 0.85 V through 1 kOhm and OUT carries 2 pF in parallel with 1 MOhm in eve
 | READY rises once and stays high after a 10 us and a 1 ms supply ramp | corners | 1 | 1 | 1 | rises | exactly 1 (project's own row) | macro |
 | Phase margin of the drawn conveyor's follower loop | corners | 56.3 | 63.9 | 67.7 | deg | at least 45 | core |
 | Drawn bias reference start-up after PD release | corners | 0.26 | 0.36 | 0.46 | us | at most 10 | core |
-| Amplitude loop phase margin | tt, settled | | 59.5 | | deg | | model |
-| Wake-up | tt, code 11 | | 8.53 | | cycles | | model |
+| Amplitude loop phase margin | settled, corners | 46.4 | 58.6 | 67.9 | deg | at least 45 at tt | model |
+| Wake-up | each corner's code | 8.75 | 8.75 | 10.64 | cycles | | model |
+| Model's wake-up against the transistors | each corner's code | -41.9 | -12.0 | -8.0 | % | -15 to +15 at tt | model and macro |
 
 Notes on the table:
 
@@ -97,7 +98,7 @@ Notes on the table:
 - The ten mismatch samples all raised READY and met the amplitude and THD rows. Their untrimmed frequencies were 94.17 to 95.92 kHz, and their predicted codes 11 or 12.
 - THD misses the -46 dBc stretch goal at fast_hot (-39.9 dBc) and, by 0.1 dB, at tt (-45.9 dBc). slow_cold meets it. In the mismatch run THD spans -49.6 to -45.5 dBc, and samples 1, 5 and 8 are above -46 dBc.
 - The start-up row's zero values are the 10 us supply ramp, at whose end the reference is already up. The typical figure is the PD release at tt.
-- The model figures come from the model notes (Results at tt), with block figures of commit a739835. The specification's row for the model's wake-up against the transistors (within 15% at typical) has no model bench in commit 30836de and was not measured in this run. Against the transistors' 9.80 cycles in the sign-off run of commit a293c42, the model is 13% low.
+- The model's typical figures are the model bench's at tt in the same run (model_wake -11.96%, amplitude_loop_margin 58.65 degrees); its slow_cold and fast_hot figures come from `make records` on commit 8eee441, whose model bench is the same (model notes, Long records). The specification bounds the model's agreement at typical only; at slow_cold the model is 41.9% short of the transistors' 18.32 cycles, and its overshoot there is 9.2% against their 25.6%.
 
 ![Amplitude and THD over corners and mismatch](sheet_amplitude_thd.png)
 
@@ -154,7 +155,9 @@ The trim bench of the same run searched each corner from the predicted code and 
 | slow_cold | 22 | -0.822% | 23 | +0.503% | 1.34% | 1.43% |
 | fast_hot | 2 | -2.348% | 3 | +0.778% | 3.20% | 3.33% |
 
-The best codes are 11, 23 and 3. The measured steps are 2 to 6% smaller than the law's, so a prediction from the law can land one code off (22 against 23 at slow_cold), and the trim bench searches from the predicted code until the error changes sign. The frequency against code at the three corners, from the model beside short transistor runs, is plotted in doc/records_frequency.png by `make records` (see that figure's own caption for its run).
+The best codes are 11, 23 and 3. The measured steps are 2 to 6% smaller than the law's, so a prediction from the law can land one code off (22 against 23 at slow_cold), and the trim bench searches from the predicted code until the error changes sign. The frequency against all 32 codes at the three corners comes from the model, fitted at each corner by its bench, beside transistor runs at codes 0, 16, 31 and the corner's own code (`make records`; model bench on commit 8eee441, trim points bench on commit 2376ce3; extracted conveyors and bias reference, the other blocks as schematics). The model is -0.41 to +2.49% off the twelve transistor points, highest at code 31. The model notes (Long records) give the points and the run.
+
+![Frequency against code, model and transistors](records_frequency.png)
 
 ## Wake-up, power-down and READY
 
@@ -243,7 +246,7 @@ Only the core is drawn so far: the conveyor (placed three times) and the bias re
 | bias_ref | 136.3 um | 123.7 um | 16,868 um2 |
 | Three conveyors and the bias reference | | | 108,131 um2 |
 
-The sizes are the bounding boxes of the GDS that `make layout` drew in the sign-off run of commit 30836de, read with klayout.db. The core's MIM capacitors (C2, C5a and C5b) add 19,934 um2 of cap_mim_m3_1 on their own.
+The sizes are the bounding boxes of the GDS that `make layout` drew in the sign-off run of commit 8eee441, read with klayout.db. The core's MIM capacitors (C2, C5a and C5b) add 19,934 um2 of cap_mim_m3_1 on their own.
 
 ![Drawn conveyor](layout_iccii.png)
 
@@ -253,10 +256,10 @@ The sizes are the bounding boxes of the GDS that `make layout` drew in the sign-
 
 | Figure | Source | Made by |
 |---|---|---|
-| sheet_wake_tt.png | macro (extracted core, schematic regulator), sign-off run of commit 30836de | `make datasheet-plots` on that run's build folder |
+| sheet_wake_tt.png | macro (extracted core, schematic regulator), sign-off run of commit 8eee441 | `make datasheet-plots` on that run's build folder |
 | sheet_spectrum_tt.png | the same | the same |
 | sheet_amplitude_thd.png | the same | the same |
-| records_frequency.png | model beside short transistor runs | `make records` |
+| records_frequency.png | model beside short transistor runs (extracted core, schematic regulator, bank and kick), model bench on commit 8eee441, trim points bench on commit 2376ce3 | `make records` |
 | layout_iccii.png, layout_bias_ref.png | drawn layout, commit 30836de (the conveyor's plot was made on commit 654ce64, and its cell has not changed since) | `make layout-png` |
 
 tools/datasheet_plots.py reads the build folder that signoff leaves (build/signoff/iccii_osc by default): spec/values.csv, and the waveforms that the wake bench keeps in spec/wake/CORNER/wake.dat. It also prints the tables of this datasheet's electrical characteristics and wake-up. The PNGs are generated files, committed with their script.

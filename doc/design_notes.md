@@ -47,7 +47,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Amplitude target moved with DC offsets.** The first detectors averaged the valleys of OUT and node b against a replica on a VCM tap, so the X offsets and the Z offsets that shift nodes a and b moved the regulated amplitude and READY's window. The detectors now follow the peak and the valley of OUT itself, and the error stage takes their difference, so a DC shift of OUT cancels. The replica followers run at five discharge units, the conduction-weighted current of a follower that conducts only near an extreme. benches/reg_char.sp now reads a target of 300.4, 301.6 and 298.0 mVpp at tt, slow_cold and fast_hot (297.3, 299.8 and 293.6 mVpp before the mismatch sizing below).
 - **Overshoot of 31 to 61% after the kick.** The MOS was off at the kick, so the whole excess of about 7% ran for about three cycles before the loop acted. The hold node is now preset so that the MOS takes a fixed share of G2 (24% by design; benches/reg_char.sp reads 21.7%, 23.1% and 20.9% at tt, slow_cold and fast_hot, against 30.1%, 19.9% and 21.2% before the mismatch sizing), from four triode units that a comparator holds at the drop of a res_high_po at the same current. The kick waits about 5 us after BIAS_OK, because a kick fired before the conveyors settled was followed by X3's own step, which started the core near 150% of its final amplitude.
 - **Ringing at slow_cold.** With the preset, the envelope still overshot by about 37% at slow_cold and rang for several periods. The peak followers discharge by one 2.5 nA unit, so a follower settles to a smaller amplitude in about nUt/droop periods, which lags the loop by several periods at slow_cold, where the MOS's dG/dVg is also largest (about 400% of G2 per volt, against 259% at tt and 105% at fast_hot). The hold capacitors were halved to 0.63 pF, which doubles the droop. Two other attempts were reverted: 5 MOhm of degeneration in the error stage, and a resistor in series with the MOS.
-- **Wake-up away from the best code.** Wake runs forced to a code with WAKE_CODE (`WAKE_CODE=0 signoff sim signoff/iccii_osc.toml wake --corner fast_hot --samples 0`, and code 31 at slow_cold) cover the ends of the bank. fast_hot at code 0 met every row (16.8 cycles, 297.0 mVpp, -36.6 dBc, 21.5% overshoot). slow_cold at code 31 settled at 324.1 mVpp and -44.1 dBc but took 42.7 cycles, with 64.5% of overshoot, so the loop is slowest where the MOS's share and dG/dVg are largest. That code is 9 steps above the code that the slow_cold wake run predicts (22), so no row runs there, but a part trimmed high at the cold end would wake slowly.
+- **Wake-up away from the best code.** Wake runs forced to a code with WAKE_CODE (`WAKE_CODE=0 signoff sim signoff/iccii_osc.toml wake --corner fast_hot --samples 0`, and code 31 at slow_cold) cover the ends of the bank. On commit 4f67ff7 (the circuits of 30836de), fast_hot at code 0 met every row (9.99 cycles, 301.6 mVpp, -36.5 dBc, 1.3% overshoot), with THD 0.5 dB inside its limit. slow_cold at code 31 settled at 322.7 mVpp and -44.2 dBc but took 55.1 cycles, with 52.0% of overshoot (42.7 cycles and 64.5% on an earlier commit), so the loop is slowest where the MOS's share and dG/dVg are largest. That code is 9 steps above the code that the slow_cold wake run predicts (22), so no row of the sign-off runs there, but a part trimmed high at the cold end would wake in more than the specification's 25 cycles; signoff/pending lists it.
 - **Overshoot of 52% with OUT unloaded.** Wake runs at tt with OUT's 2 pF and 1 MOhm removed (commit 4f67ff7, `--at rload=1e12 --at cload=1e-15`) overshoot by 52.4% at their own code 13 and by 48.9% with WAKE_CODE=11, against 3.3% loaded; the 2 pF alone gives 24.5% and the 1 MOhm alone 26.6%, and the nominal load at code 13 gives 4.0%. The waveform of the code-11 run shows a growing envelope, not a ringing loop: 140 mVpp 10 to 20 us after release (250 mVpp loaded at code 13), then growth to 435 mVpp at 40 to 60 us, and the loop brings it to 310 mVpp by 80 us. So the net excess of G2 at the kick is larger without the load, and the preset, which was sized with the nominal load in place, leaves too much of it. The path by which OUT's load damps the kick was not probed, and nothing is fixed yet; signoff/pending lists it under wake_overshoot.
 - **H2 of the triode MOS.** The MOS's gate carries about half of node a's swing, which cancels the square-law term of a triode channel. With its n-well on VCM, the body effect is not symmetric, because the node-a end becomes the source whenever node a is above VCM. In a bench of the MOS alone at the slow_cold operating point, its current carried 8.1% of H2 with an exact half-swing gate drive and the well on VCM, and under 0.01% with the well at the midpoint of node a and VCM. R2 is therefore split in two equal halves, and the midpoint biases the MOS's well. In the wake runs, THD at tt went from -42.7 to -52.0 dBc and at fast_hot from -36.9 to -41.3 dBc, while slow_cold went from -34.1 to -32.8 dBc, because a second H2 source there had partly cancelled the first (see iccii, Z mirror headroom).
 - **Preset comparator offset.** Its NMOS mirror at W = 0.42 um put 6 mV of offset on one tt sample, which moved the preset share. The mirror devices are now 2/8.
@@ -66,6 +66,9 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Slow runs at fast_hot.** A wake run at fast_hot takes about 8 minutes, against about 1 minute at tt, because the simulator takes three times as many steps there.
 - **Block bench failed in every mismatch sample.** benches/iccii_char.sp indexed a fixed range of points after linearize for its distortion figure, and a mismatch sample's time grid gave a different count ("upper limit 14999 should be 7500"). The distortion is now taken over a time mask of whole periods, and the bench runs in every mode.
 - **stab bench broken by a new port.** The trim bank gained its companion port on node d, and the three bank instances of benches/stab.sp kept the old port list, so the core's stability row gave no value. The companion port now goes to node d of each position (the Y of X1, the X of X2).
+- **Wake and trim benches timed out in CI.** In a fresh-clone CI run of commit 1cdd0d1, with five more ngspice runs of our own sharing the 8 cores, the fast_hot wake run passed the bench's 20-minute time-out and the spec check gave an error. The same happened to one wake and one trim run of `make crossings`. Both benches now have 40 minutes; nothing in the circuits changed.
+- **The model bench fitted slow_cold and fast_hot at typical passives.** The first model bench took the conveyors' and the regulator's figures at its corner but kept the model's resistors and capacitors at their typical values, so at slow_cold its frequency came out 20% above the transistors' (119.5 against 99.2 kHz at code 22) and its wake-up and loop margin were those of another circuit. It now measures one R3 and one C2 of the core at its corner, as the trim points bench does, and scales the model's passives by them; at tt the scales are 1.0005 and 1.0000.
+- **The model bench stopped at fast_hot.** reg_char arms the regulator 4.95 us before the kick at fast_hot, and the model refuses a negative arming delay. The bench now runs the model's loop from the kick there and says so in a note.
 
 ## Mismatch
 

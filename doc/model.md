@@ -55,15 +55,15 @@ The phase margin comes from the small-signal loop gain at the settled point: the
 
 ## Results at tt
 
-The model bench (benches/model.py) ran at tt in the sign-off run of commit 1cdd0d1 (`.ci/run` in a fresh clone). It fits the model at its corner and runs the transistors beside it. It finds the code from a short untrimmed run, as the wake bench does, then runs each conveyor's small-signal and Z sections of benches/iccii_char.sp with the load that the core puts on its X node at that code, benches/reg_char.sp whole, a reg_char transient with READY's window nodes saved and a 10 nA step drawn from AMP, and a DC sweep of a copy of the triode MOS's device line. It solves the model from those figures and runs the transistors' own wake-up at the same code. The transistor figures are from the extracted conveyors and bias reference with the other blocks as schematics. The bench prints the wake-up counts, frequencies, amplitudes, the loop's margin and the block figures; READY's rise, the overshoot, the envelope at the kick and the settled MOS share are from `model.wake` on the model_params.json that the same run wrote, and the transistors' READY from its wake.dat.
+The model bench (benches/model.py) ran at tt in the sign-off run of commit 8eee441 (`.ci/run` in a fresh clone). It fits the model at its corner and runs the transistors beside it. It finds the code from a short untrimmed run, as the wake bench does, measures one R3 and one C2 of the core at the corner and scales the model's resistors and capacitors by them, then runs each conveyor's small-signal and Z sections of benches/iccii_char.sp with the load that the core puts on its X node at that code, benches/reg_char.sp whole, a reg_char transient with READY's window nodes saved and a 10 nA step drawn from AMP, and a DC sweep of a copy of the triode MOS's device line. It solves the model from those figures and runs the transistors' own wake-up at the same code. The transistor figures are from the extracted conveyors and bias reference with the other blocks as schematics. The bench prints the wake-up counts, frequencies, amplitudes, the loop's margin and the block figures; READY's rise, the overshoot, the envelope at the kick and the settled MOS share are from `model.wake` on the model_params.json that the same run wrote, and the transistors' READY from its wake.dat.
 
 | Figure | Model | Transistors |
 |---|---|---|
-| Wake-up at code 11 | 8.74 cycles | 9.93 cycles |
+| Wake-up at code 11 | 8.75 cycles | 9.93 cycles |
 | Error of the model's count (model_wake) | -12.0% | |
 | Settled amplitude | 308.4 mVpp | 308.6 mVpp |
-| Settled frequency | 100.76 kHz | 99.56 kHz |
-| READY's rise after release | 86.7 us | 99.8 us |
+| Settled frequency | 100.72 kHz | 99.56 kHz |
+| READY's rise after release | 86.8 us | 99.8 us |
 | Overshoot after the kick | 1.2% | 3.3% (wake bench) |
 | Envelope at the kick | -11.0% a cycle | |
 | Settled MOS, presented | 26.9% of G2 | |
@@ -88,6 +88,52 @@ The model bench (benches/model.py) ran at tt in the sign-off run of commit 1cdd0
 | READY's filter | 40.5 us |
 
 The model's count is 12% short, and nearly all of it is READY. On commit ceb194b, whose run gave the same counts to within 0.01 cycles, the transistors' envelope fell further after the kick (224 against 265 mVpp 19 us after release) and reaches the target about 14 us later, so AMP enters the window and READY rises later. The model takes the preset's conductance from a 5 mV reading and widens it by a fixed swing law at the kick, and it holds the hold node still until it is armed, so the real preset loop's settling and its swing at the kick are what the model does not see. The frequency is 1.2% high, about what the trim bank's own capacitance on x1 would take (see Not modelled).
+
+## Long records
+
+`make records` (tools/records.py) runs, outside CI, the model bench and the trim points bench of tools/records.toml (the transistors' frequency at codes 0, 16 and 31 after 150 us, and the core's R3 and C2) at tt, slow_cold and fast_hot. From each corner's fitted set it computes the model's frequency and wake-up at all 32 codes and the amplitude loop's answer to a step of G2 of 2% and 5% either way, and draws doc/records_frequency.png. The figures below come from the model bench on commit 8eee441 and the trim points bench on commit 2376ce3 (the same benches; `signoff sim signoff/iccii_osc.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3` and `signoff sim tools/records.toml trim_points --corner tt,slow_cold,fast_hot --samples 0 -j 3`), and from tools/records.py of commit 2376ce3 run again on those runs with `--reuse`. Transistor figures are from the extracted conveyors and bias reference with the other blocks as schematics.
+
+**Failures.** signoff exits 1 for the model bench's run, because it holds the three corners to the model_wake limit, which the specification sets at typical only, and slow_cold misses it (-41.9%, below). tools/records.py lists that exit as a failure and exits 1.
+
+**Frequency against code.** At the twelve transistor points the model is -0.41 to +2.49% off, low at code 0 and high by up to 2.5% at code 31. The model leaves out the bank's own capacitance on x1 (see Not modelled); whether that makes the error grow with the code was not checked. By the model, codes 10 to 11 at tt, 21 to 22 at slow_cold and 3 at fast_hot are within 2% of 100 kHz; the trim bench's best codes in the sign-off run are 11, 23 and 3.
+
+| Corner | R scale, C scale against tt | Code | Transistors | Model | Error |
+|---|---|---|---|---|---|
+| tt | 1.0000, 1.0000 | 0, 11, 16, 31 | 74.01, 99.56, 109.09, 133.50 kHz | 73.90, 100.72, 110.67, 136.18 kHz | -0.15, +1.16, +1.45, +2.01% |
+| slow_cold | 1.0703, 1.1171 | 0, 16, 22, 31 | 61.49, 90.48, 99.23, 110.12 kHz | 61.24, 91.72, 100.78, 112.87 kHz | -0.41, +1.37, +1.56, +2.49% |
+| fast_hot | 0.9115, 0.8883 | 0, 3, 16, 31 | 91.07, 100.78, 134.47, 164.74 kHz | 90.90, 101.01, 136.08, 167.43 kHz | -0.19, +0.23, +1.20, +1.63% |
+
+![Frequency against code, model and transistors](records_frequency.png)
+
+**Wake-up at each corner's code.** The model bench's own comparison, with the amplitude loop's phase margin at the settled point:
+
+| Corner | Code | Model | Transistors | Error | Loop margin |
+|---|---|---|---|---|---|
+| tt | 11 | 8.75 cycles | 9.93 cycles | -12.0% | 58.6 deg at 9.6 kHz |
+| slow_cold | 22 | 10.64 cycles | 18.32 cycles | -41.9% | 46.4 deg at 11.6 kHz |
+| fast_hot | 3 | 9.97 cycles | 10.84 cycles | -8.0% | 67.9 deg at 8.5 kHz |
+
+At fast_hot the regulator arms 4.95 us before the kick, and the bench runs the model's loop from the kick. At slow_cold the model misses: its envelope overshoots 9.2% after the kick against the transistors' 25.6% in the sign-off run, and it settles 7.7 cycles sooner. The transistors' slow_cold ringing comes from the peak followers' slow discharge (design notes, Ringing at slow_cold), which the model carries only as a droop and an attack time; which of the two it gets wrong there was not found. The specification's agreement row is held at typical, where it is met.
+
+**Wake-up over the codes.** The model's envelope at the kick, growing or shrinking a cycle, and its overshoot at a few codes (the preset's share of G2 is fixed, while the load's damping changes with G1):
+
+| Corner | Code 0 | Code 8 | Code 16 | Code 24 | Code 31 |
+|---|---|---|---|---|---|
+| tt | -41.2%, 0.0%, 9.1 cycles | -14.4%, 0.1%, 8.4 | +2.2%, 12.7%, 8.3 | +14.5%, 26.8%, 15.0 | +15.2%, 30.0%, 16.5 |
+| slow_cold | -49.1%, 0.1%, 9.9 | -21.8%, 0.0%, 9.9 | -4.4%, 7.5%, 9.9 | +8.7%, 17.2%, 13.8 | +10.3%, 19.2%, 15.3 |
+| fast_hot | -36.3%, 2.8%, 9.7 | -10.5%, 18.4%, 5.9 | +5.2%, 36.5%, 12.0 | +16.7%, 55.2%, 15.7 | +16.7%, 58.5%, 17.2 |
+
+Each cell is the envelope's change a cycle at the kick, the overshoot and the wake-up count. The model puts the overshoot above the 20% we aim at from about code 24 at tt and from about code 16 at fast_hot, and every count stays under the specification's 25 cycles. Transistor wake runs at the ends of the bank on commit 4f67ff7 (design notes, Wake-up away from the best code) gave 9.99 cycles and 1.3% overshoot at fast_hot and code 0, which the model puts at 9.7 cycles and 2.8%, and 55.1 cycles and 52.0% at slow_cold and code 31, which it puts at 15.3 cycles and 19.2%. The model follows the transistors at the low end of the bank and is far too optimistic at slow_cold's top end, as at slow_cold's own code.
+
+**Step of G2.** The loop's answer, once settled, to G2 stepped by 2% and 5% each way (records.step_response, the loop armed and READY high):
+
+| Corner | +2% | -2% | +5% | -5% |
+|---|---|---|---|---|
+| tt | -6.54%, 69.8 us | +6.41%, 85.6 us | -16.23%, 113.0 us, READY falls | +15.58%, 126.2 us, READY falls |
+| slow_cold | -5.63%, 61.2 us | +5.45%, 54.5 us | -14.39%, 125.9 us, READY falls | +13.30%, 115.3 us, READY falls |
+| fast_hot | -7.52%, 77.8 us | +7.26%, 89.4 us | -18.83%, 93.9 us, READY falls | +17.53%, 125.5 us, READY falls |
+
+Each cell is the envelope's largest excursion and its settling time to 1% of the final envelope. No step overshoots its final value. A 2% step keeps READY high; a 5% step takes the envelope out of READY's window and READY falls 25 to 31 us after it.
 
 ## Phase noise
 
@@ -147,7 +193,7 @@ The bench was run at tt only. It prints no estimate at other corners, since the 
 
 ## Where the values come from
 
-Component values are those of cells/iccii_osc.spice, trim_bank, amp_reg and ready_cmp, typed into one table of the model. The model bench measures the rest at its corner, as listed above. The model's defaults (`nominal_parameters` called without block figures) are the tt figures of that bench, with conveyor 2's figures for all three conveyors.
+Component values are those of cells/iccii_osc.spice, trim_bank, amp_reg and ready_cmp, typed into one table of the model. The model bench measures the rest at its corner, as listed above. The model bench also scales the core's resistors and capacitors by one R3 and one C2 that it measures at its corner (at tt 1.0005 and 1.0000). The model's defaults (`nominal_parameters` called without block figures) are the tt figures of that bench, with conveyor 2's figures for all three conveyors.
 
 Two laws no bench measures. The swing coefficients, which widen the MOS's small-signal conductance to its fundamental conductance at node a's amplitude, come from transients of XMR alone at tt (0.14 V on node a, the well at AMID, the gate at half of node a or held), which are not kept. They are 10.6 and 16.3 /V^2 at a gate of 0.39 V, and the same kind of run gives 5 and 6 /V^2 at 0.25 V and 16 and 28 /V^2 at 0.45 V, so the law holds only near the settled gate. The detector's n*Ut and attack time are the values of the design notes.
 
@@ -182,4 +228,4 @@ The model bench (`signoff sim signoff/iccii_osc.toml model --corner tt --samples
 
 On the transistors, the wake bench (`signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0`, extracted conveyors and bias reference) prints function_ok = 0 on the patched copy. Its untrimmed run shows OUT falling from 108 mVpp (10 to 20 us after the start of the run) to 5.0 mVpp (20 to 30 us) and 0.14 mVpp (40 to 50 us), with no crossing of its mean after 50 us and READY low throughout. The bench stops there, so the 720 us wake run was not made with the fault.
 
-In the sign-off run of commit 1cdd0d1 (`.ci/run` in a fresh clone), signoff's faults check applied the patch to a copy and reported it "caught by spec:function_tt: 0 (at least 1) at tt": the wake bench found no whole period in its untrimmed run. The same check caught the first circuit fault, tests/faults/reset_phase.patch, by the same row.
+In the sign-off run of commit 8eee441 (`.ci/run` in a fresh clone), signoff's faults check applied the patch to a copy and reported it "caught by spec:function_tt: 0 (at least 1) at tt": the wake bench found no whole period in its untrimmed run. The same check caught the first circuit fault, tests/faults/reset_phase.patch, by the same row.
