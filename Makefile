@@ -1,6 +1,6 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-CONFIGS := signoff/iccii_osc.toml signoff/iccii_core.toml
+CONFIGS := signoff/iccii_osc.toml signoff/iccii_core.toml signoff/iccii_macro.toml
 SHEET_BUILD ?= build/signoff/iccii_osc
 SHEET_CORE ?= build/signoff/iccii_core
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
