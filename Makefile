@@ -5,11 +5,22 @@ SHEET_BUILD ?= build/signoff/iccii_osc
 SHEET_CORE ?= build/signoff/iccii_core
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
 
-.PHONY: test unit layout layout-png signoff wake-plot datasheet-plots pending clean crossings records
+define PACKAGES_MET
+import importlib.metadata, sys
+pins = [line.split("==") for line in open("requirements.txt").read().split()]
+sys.exit(any(importlib.metadata.version(name) != version for name, version in pins))
+endef
+export PACKAGES_MET
+
+.PHONY: test unit python-packages layout layout-png signoff wake-plot datasheet-plots pending clean crossings records
 
 test: unit layout signoff
 
-unit:
+# Python packages of requirements.txt, installed with pip where one is missing or at another version
+python-packages:
+	@$(PYTHON) -c "$$PACKAGES_MET" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+unit: python-packages
 	$(PYTHON) -m pytest -q tests
 
 # Drawn core, into build/gds
@@ -19,27 +30,27 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_core.py
 
-signoff: pending layout
+signoff: pending layout python-packages
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-wake-plot:
+wake-plot: python-packages
 	$(PYTHON) tools/wake_plot.py build/wake_tt.png
 
 # Datasheet plots and table from a finished sign-off run (make signoff, or CI's build folder)
-datasheet-plots:
+datasheet-plots: python-packages
 	$(PYTHON) tools/datasheet_plots.py $(SHEET_BUILD) --core $(SHEET_CORE)
 
 clean:
 	rm -rf build spec
 
 # Trim and wake at the crossings of the ranges (outside CI)
-crossings:
+crossings: python-packages
 	signoff sim tools/crossings.toml trim wake --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
 # Model records at tt, slow_cold and fast_hot beside short transistor runs (outside CI)
-records: layout
+records: layout python-packages
 	$(PYTHON) tools/records.py
