@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from iccii_osc import measure, model, spice, trim  # noqa: E402
-from osc_run import RELEASE, passives, transient  # noqa: E402
+from osc_run import RELEASE, WAKE_STOP, passives, predicted_code, transient  # noqa: E402
 
 BENCHES = spice.ROOT / "benches"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
@@ -173,10 +173,7 @@ def main():
     _, vdd = spice.corner()
 
     # UNTRIMMED RUN AND CODE
-    short = transient(folder, "untrimmed", trim.NOMINAL_CODE, RELEASE + 150e-6, vdd)
-    keep = short["time"] > RELEASE + 50e-6
-    untrimmed = measure.frequency(short["time"][keep], short["out"][keep])
-    code = trim.predict(trim.NOMINAL_CODE, untrimmed)
+    _, code = predicted_code(folder, vdd)
     print(f"code = {code}")
 
     # BLOCK FIGURES
@@ -201,7 +198,7 @@ def main():
           .format(**ready))
 
     # TRANSISTOR WAKE-UP
-    run = transient(folder, "wake", code, RELEASE + 720e-6, vdd)
+    run = transient(folder, "wake", code, WAKE_STOP, vdd)
     tran = measure.wake(run["time"], run["out"], run["ready"], RELEASE, vdd)
     kicks = measure.crossings(run["time"], run["kick"], 0.5 * vdd)
     if kicks.size == 0:

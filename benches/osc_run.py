@@ -1,29 +1,57 @@
 """One transient run of the whole macro from a long power-down, and the core's passives at the corner,
 as the command benches need them."""
 
-from iccii_osc import spice, trim
+from iccii_osc import measure, spice, trim
 
 RELEASE = 1e-6
 EDGE = 5e-9
+# A wake run holds the 25 cycles allowed for the wake-up, the 32 settled cycles of its figures and two
+# cycles of margin, at 98 kHz, the lowest that a trimmed part may run at.
+WAKE_STOP = RELEASE + 600e-6
+# A frequency is read from a short run after the kick's overshoot has gone, from 50 us to 110 us after
+# release. The last 40 us moved it by 0.005% at tt against the 150 us run used before.
+SHORT_FROM = RELEASE + 50e-6
+SHORT_STOP = RELEASE + 110e-6
 
 
-def body(code, vdd):
-    sources = [f"VVDD vdd 0 {{vdd}}",
-               f"VPD pd_src 0 pwl(0 {{vdd}} {RELEASE - EDGE / 2:.4g} {{vdd}} {RELEASE + EDGE / 2:.4g} 0)"]
+def body(code, vdd, extra=(), power_down=None):
+    pd = [0, "{vdd}", RELEASE - EDGE / 2, "{vdd}", RELEASE + EDGE / 2, 0]
+    if power_down is not None:
+        pd += [power_down - EDGE / 2, 0, power_down + EDGE / 2, "{vdd}"]
+    points = " ".join(point if isinstance(point, str) else f"{point:.6g}" for point in pd)
+    sources = ["VVDD vdd 0 {vdd}", f"VPD pd_src 0 pwl({points})"]
     sources += [f"VT{bit} t{bit}_src 0 {level * vdd:.4g}" for bit, level in enumerate(trim.bits(code))]
-    return "\n".join(sources + [f".include {spice.ROOT / 'benches' / 'harness.spice'}"])
+    return "\n".join(sources + list(extra) + [f".include {spice.ROOT / 'benches' / 'harness.spice'}"])
 
 
-def transient(folder, name, code, stop, vdd):
-    """Run from the operating point in power-down, release at RELEASE, and return the waveforms."""
+def transient(folder, name, code, stop, vdd, extra=(), power_down=None):
+    """Run from the operating point in power-down, release at RELEASE, and return the waveforms.
+    extra holds more bench lines (a disturbance on OUT, for one). Where power_down is given, PD rises
+    again then and the current from VCM is returned too."""
     names = ["out", "ready", "ivdd", "kick"]
-    control = ["save out ready vvdd#branch xdut.kick_ok",
-               f"tran 20n {stop:.4g} 0 50n",
-               "let ivdd = -vvdd#branch",
-               f"wrdata {name}.dat v(out) v(ready) ivdd v(xdut.kick_ok)"]
-    text = spice.deck(f"iccii_osc {name}, code {code}", body(code, vdd), control)
+    saves = "out ready vvdd#branch xdut.kick_ok"
+    lets = ["let ivdd = -vvdd#branch"]
+    columns = "v(out) v(ready) ivdd v(xdut.kick_ok)"
+    if power_down is not None:
+        names.append("ivcm")
+        saves, columns = saves + " vvcm#branch", columns + " ivcm"
+        lets.append("let ivcm = -vvcm#branch")
+    control = [f"save {saves}", f"tran 20n {stop:.4g} 0 50n", *lets, f"wrdata {name}.dat {columns}"]
+    text = spice.deck(f"iccii_osc {name}, code {code}", body(code, vdd, extra, power_down), control)
     spice.run(text, folder, name)
     return spice.read_wrdata(f"{folder}/{name}.dat", names)
+
+
+def short_frequency(folder, name, code, vdd):
+    """Frequency at a code, from a short run."""
+    run = transient(folder, name, code, SHORT_STOP, vdd)
+    return measure.frequency(*measure.window(run["time"], run["out"], SHORT_FROM))
+
+
+def predicted_code(folder, vdd):
+    """Untrimmed frequency at the nominal code, and the code that the bank's law predicts from it."""
+    untrimmed = short_frequency(folder, "untrimmed", trim.NOMINAL_CODE, vdd)
+    return untrimmed, trim.predict(trim.NOMINAL_CODE, untrimmed)
 
 
 # One R3 and one C2 of the core, each at the common mode, with R3's body on VSS as drawn

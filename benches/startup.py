@@ -12,13 +12,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from iccii_osc import measure, spice  # noqa: E402
 
 HARNESS = spice.ROOT / "benches" / "harness.spice"
+# READY once rose twice on the 1 ms ramp at fast_hot, and only there, so that corner alone runs it.
+SLOW_RAMP_CORNERS = ("fast_hot",)
 TRIM = ["VT0 t0_src 0 0", "VT1 t1_src 0 0", "VT2 t2_src 0 {vdd}", "VT3 t3_src 0 {vdd}", "VT4 t4_src 0 0"]
 
 
-def simulate(folder, name, supply, pd, stop):
+def simulate(folder, name, supply, pd, stop, max_step=50e-9):
     body = "\n".join([supply, pd, *TRIM, f".include {HARNESS}"])
     control = ["save out ready vdd xdut.xbias.ns",
-               f"tran 20n {stop:.4g} 0 50n",
+               f"tran 20n {stop:.4g} 0 {max_step:.4g}",
                f"wrdata {name}.dat v(out) v(ready) v(vdd) v(xdut.xbias.ns)"]
     spice.run(spice.deck(f"iccii_osc start-up, {name}", body, control), folder, name)
     return spice.read_wrdata(folder / f"{name}.dat", ["out", "ready", "vdd", "reference"])
@@ -63,7 +65,7 @@ def came_up(run, vdd, name):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/startup"))
-    _, vdd = spice.corner()
+    corner, vdd = spice.corner()
     problems = []
 
     # POWER-DOWN RELEASE
@@ -72,8 +74,13 @@ def main():
     print(f"start_us = {reference_start(release, 5e-6) * 1e6:.4f}")
 
     # SUPPLY RAMPS
-    for name, ramp, stop in (("ramp_10us", 10e-6, 400e-6), ("ramp_1ms", 1e-3, 1.4e-3)):
-        run = simulate(folder, name, f"VVDD vdd 0 pwl(0 0 {ramp:.4g} {{vdd}})", "VPD pd_src 0 0", stop)
+    # The ramps count READY's edges and check the oscillation at the end, which 200 ns steps (50 a period)
+    # resolve, so they are not held to the 50 ns of the wake runs.
+    ramps = [("ramp_10us", 10e-6, 400e-6)]
+    if corner in SLOW_RAMP_CORNERS:
+        ramps.append(("ramp_1ms", 1e-3, 1.4e-3))
+    for name, ramp, stop in ramps:
+        run = simulate(folder, name, f"VVDD vdd 0 pwl(0 0 {ramp:.4g} {{vdd}})", "VPD pd_src 0 0", stop, 200e-9)
         if name == "ramp_10us":
             print(f"start_us = {reference_start(run, ramp) * 1e6:.4f}")
         problems += came_up(run, vdd, name)

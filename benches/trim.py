@@ -1,4 +1,5 @@
-"""Trim bench: the best code of this corner, searched from the code that the bank's law predicts."""
+"""Trim bench: the best code of this corner, searched from the code that the bank's law predicts from the
+core's passives."""
 
 import os
 import sys
@@ -8,22 +9,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from iccii_osc import measure, spice, trim  # noqa: E402
-from osc_run import RELEASE, transient  # noqa: E402
+from osc_run import passives, short_frequency  # noqa: E402
 
 TARGET = 100e3
 
 
 def error_pct(folder, code, vdd):
-    run = transient(folder, f"code{code}", code, RELEASE + 150e-6, vdd)
-    keep = run["time"] > RELEASE + 50e-6
-    return (measure.frequency(run["time"][keep], run["out"][keep]) / TARGET - 1.0) * 100
+    return (short_frequency(folder, f"code{code}", code, vdd) / TARGET - 1.0) * 100
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim"))
     _, vdd = spice.corner()
-    errors = {trim.NOMINAL_CODE: error_pct(folder, trim.NOMINAL_CODE, vdd)}
-    code = trim.predict(trim.NOMINAL_CODE, TARGET * (1 + errors[trim.NOMINAL_CODE] / 100))
+
+    # STARTING CODE
+    # The core's R3 and C2 at this corner take the place of an untrimmed transistor run.
+    measured = passives(folder)
+    code = trim.start_code(measured["r3_kohm"], measured["c2_pf"])
+    print(f"note: R3 {measured['r3_kohm']:.3f} kOhm and C2 {measured['c2_pf']:.3f} pF predict code {code}")
+    errors = {}
 
     # STEP UNTIL THE ERROR CHANGES SIGN
     # G1 rises with the code, so a low frequency steps the code up.
@@ -48,4 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    spice.bench_main(main, "trim", (measure.MeasureError,))

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from iccii_osc import measure, spice, trim  # noqa: E402
-from osc_run import RELEASE, passives, transient  # noqa: E402
+from osc_run import passives, short_frequency  # noqa: E402
 
 CODES = (0, 16, 31)
 
@@ -37,12 +37,10 @@ def main():
         print(f"{name} = {value:.6g}")
 
     # FREQUENCY AT EACH CODE
-    # As the trim bench reads it: 150 us from release, the last ten periods after the first 50 us.
+    # As the trim bench reads it
     for code in codes:
-        run = transient(folder, f"code{code}", code, RELEASE + 150e-6, vdd)
-        keep = run["time"] > RELEASE + 50e-6
         try:
-            frequency = measure.frequency(run["time"][keep], run["out"][keep])
+            frequency = short_frequency(folder, f"code{code}", code, vdd)
         except measure.MeasureError as error:
             print(f"note: code {code} gives no frequency ({error})")
             continue
