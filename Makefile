@@ -12,7 +12,7 @@ sys.exit(any(importlib.metadata.version(name) != version for name, version in pi
 endef
 export PACKAGES_MET
 
-.PHONY: test unit python-packages layout layout-png signoff wake-plot datasheet-plots pending clean crossings records
+.PHONY: test unit python-packages layout layout-png signoff wake-plot datasheet-plots pending clean crossings records disturb-slow
 
 test: unit layout signoff
 
@@ -54,3 +54,8 @@ crossings: python-packages
 # Model records at tt, slow_cold and fast_hot beside short transistor runs (outside CI)
 records: layout python-packages
 	$(PYTHON) tools/records.py
+
+# Disturb bench at slow_cold (outside CI)
+disturb-slow: layout python-packages
+	signoff sim signoff/iccii_osc.toml disturb --corner slow_cold --samples 0 --out build/disturb_slow
+

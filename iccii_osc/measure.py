@@ -178,3 +178,54 @@ def wake(time, out, ready, release, vdd, periods=32):
         figures["wake_cycles"] = float("nan")
     figures["function_ok"] = 0 if reasons else 1
     return figures
+
+
+def recovery(time, out, ready, start, stop, vdd, frequency_hz, before=None, periods=10, band=0.1,
+             vpp_range=(0.100, 0.500)):
+    """Recovery from a disturbance on OUT that is released at start, judged up to stop.
+
+    Final is the mean half-cycle amplitude over the last periods before stop. cycles counts from start
+    to the later of the half-cycle envelope's entry into the band around final for good and READY's
+    last rise (start itself where READY stays high), at frequency_hz. overshoot_pct is the largest
+    half cycle from one period after start against final, so that the half cycle in which OUT leaves
+    the pulled level is not counted. A window that ends without an oscillation in vpp_range, away from
+    the amplitude before the disturbance by more than the band (where before is given), still outside the
+    band or with READY low returns recovered False, the window's length in cycles and no overshoot."""
+    time, out = _check(time, out, "recovery out")
+    _, ready = _check(time, ready, "recovery ready")
+    if not (np.isfinite(frequency_hz) and frequency_hz > 0 and vdd > 0):
+        raise MeasureError("recovery: the frequency and supply must be positive")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"recovery: the window {start} to {stop} is not inside the run")
+    length = (stop - start) * frequency_hz
+
+    def failed(reason):
+        return {"recovered": False, "cycles": length, "overshoot_pct": None, "final_vpp": None, "reason": reason}
+
+    inside = (time >= start) & (time <= stop)
+    run_t, run_out, run_ready = time[inside], out[inside], ready[inside]
+    try:
+        times, peaks = half_cycles(run_t, run_out)
+    except MeasureError as error:
+        return failed(f"no oscillation after the release ({error})")
+    if peaks.size < 2 * periods + 2:
+        return failed(f"only {peaks.size} half cycles after the release")
+    final = float(np.mean(peaks[-2 * periods:]))
+    if not vpp_range[0] <= final <= vpp_range[1]:
+        return failed(f"final amplitude {final * 1e3:.0f} mVpp")
+    if before is not None and abs(final / before - 1.0) > band:
+        return failed(f"final amplitude {final * 1e3:.0f} mVpp against {before * 1e3:.0f} mVpp before")
+    if run_ready[-1] < 0.5 * vdd:
+        return failed("READY is low at the end")
+    try:
+        settled = settle_time(times, peaks, final, band)
+    except MeasureError:
+        return failed("the amplitude is still outside the band at the end")
+
+    rises = crossings(run_t, run_ready, 0.5 * vdd, rising=True)
+    ready_at = float(rises[-1]) if rises.size else start
+    later = times >= start + 1.0 / frequency_hz
+    overshoot = (peaks[later].max() / final - 1.0) * 100 if later.any() else 0.0
+    return {"recovered": True, "cycles": (max(settled, ready_at) - start) * frequency_hz,
+            "overshoot_pct": float(overshoot), "final_vpp": final, "reason": ""}
+

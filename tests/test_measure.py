@@ -160,3 +160,99 @@ def test_start_glitch_does_not_move_the_level():
     wave[(time > 3e-6) & (time < 4e-6)] = 1.4
     assert measure.frequency(time, wave) == pytest.approx(F, rel=1e-4)
     assert measure.thd_dbc(time, wave) < -60
+
+
+def disturbed_case(ready_back, tau, overshoot=0.0, release=100e-6, stop=500e-6, vdd=1.8):
+    """A settled 300 mVpp sine whose amplitude collapses at release and grows back with time constant tau,
+    optionally overshooting by a decaying share, with READY low from 50 us before release to ready_back."""
+    time = np.linspace(0, stop, 250001)
+    after = np.clip(time - release, 0, None)
+    envelope = 0.15 * (1 - np.exp(-after / tau) + overshoot * (after / tau) * np.exp(1 - after / tau))
+    envelope = np.where(time < release, 0.15, envelope)
+    out = 0.78 + envelope * np.sin(2 * np.pi * F * time)
+    ready = np.where((time >= release - 50e-6) & (time < ready_back), 0.0, vdd)
+    return time, out, ready
+
+
+def test_recovery_ready_later_than_band():
+    # the band is entered ln(10) x 10 us = 23 us after release, READY returns 150 us after it
+    time, out, ready = disturbed_case(ready_back=250e-6, tau=10e-6)
+    figures = measure.recovery(time, out, ready, 100e-6, 500e-6, 1.8, F)
+    assert figures["recovered"]
+    assert figures["cycles"] == pytest.approx(15.0, abs=0.02)
+    assert figures["final_vpp"] == pytest.approx(0.300, abs=2e-3)
+
+
+def test_recovery_band_later_than_ready():
+    time, out, ready = disturbed_case(ready_back=110e-6, tau=50e-6)
+    figures = measure.recovery(time, out, ready, 100e-6, 500e-6, 1.8, F)
+    assert figures["cycles"] == pytest.approx(50e-6 * np.log(10) * F, abs=0.5)
+    # the same run counted at half the frequency gives half the cycles
+    halved = measure.recovery(time, out, ready, 100e-6, 500e-6, 1.8, F / 2)
+    assert halved["cycles"] == pytest.approx(figures["cycles"] / 2, rel=1e-6)
+
+
+def test_recovery_ready_kept_high_counts_from_release():
+    time, out, ready = disturbed_case(ready_back=0.0, tau=10e-6)
+    ready = np.full(time.size, 1.8)
+    figures = measure.recovery(time, out, ready, 100e-6, 500e-6, 1.8, F)
+    assert figures["cycles"] == pytest.approx(10e-6 * np.log(10) * F, abs=0.5)
+
+
+def test_recovery_takes_readys_last_rise():
+    time, out, ready = disturbed_case(ready_back=150e-6, tau=10e-6)
+    ready = np.where((time >= 200e-6) & (time < 300e-6), 0.0, ready)
+    figures = measure.recovery(time, out, ready, 100e-6, 500e-6, 1.8, F)
+    assert figures["cycles"] == pytest.approx(20.0, abs=0.02)
+
+
+def test_recovery_overshoot_sign():
+    # the envelope peaks at tau with 1 - 1/e + 0.3 of final
+    time, out, ready = disturbed_case(ready_back=110e-6, tau=30e-6, overshoot=0.3)
+    high = measure.recovery(time, out, ready, 100e-6, 500e-6, 1.8, F)
+    peak = max(1 - np.exp(-x) + 0.3 * x * np.exp(1 - x) for x in np.linspace(0, 10, 10001))
+    assert high["overshoot_pct"] == pytest.approx(100 * (peak - 1), abs=1.0)
+    time, out, ready = disturbed_case(ready_back=110e-6, tau=30e-6)
+    low = measure.recovery(time, out, ready, 100e-6, 500e-6, 1.8, F)
+    assert -1.0 < low["overshoot_pct"] < 0.5
+
+
+def test_recovery_skips_the_half_cycle_that_leaves_the_pulled_level():
+    time, out, ready = disturbed_case(ready_back=110e-6, tau=10e-6)
+    out = np.where((time > 100e-6) & (time < 102e-6), 0.0, out)
+    figures = measure.recovery(time, out, ready, 100e-6, 500e-6, 1.8, F)
+    assert figures["overshoot_pct"] < 1.0
+
+
+@pytest.mark.parametrize("case", ["dead", "ready_low", "still_growing"])
+def test_recovery_that_never_comes_fails_the_row(case):
+    time, out, ready = disturbed_case(ready_back=110e-6, tau=10e-6)
+    if case == "dead":
+        out = np.where(time > 100e-6, 0.78 + 1e-4 * np.exp(-(time - 100e-6) / 20e-6), out)
+    elif case == "ready_low":
+        ready = np.where(time > 100e-6, 0.0, ready)
+    else:
+        # about 180 mVpp at the end and within 10% of that over its last periods, but far from the 300 before
+        time, out, ready = disturbed_case(ready_back=110e-6, tau=400e-6)
+    figures = measure.recovery(time, out, ready, 100e-6, 500e-6, 1.8, F, before=0.3)
+    assert not figures["recovered"]
+    assert figures["cycles"] == pytest.approx(40.0)
+    assert figures["overshoot_pct"] is None
+
+
+@pytest.mark.parametrize("bad", ["nan", "unequal", "window", "frequency"])
+def test_recovery_garbled_input_fails(bad):
+    time, out, ready = disturbed_case(ready_back=110e-6, tau=10e-6)
+    start, stop, frequency = 100e-6, 500e-6, F
+    if bad == "nan":
+        out = out.copy()
+        out[1000] = np.nan
+    elif bad == "unequal":
+        ready = ready[:-1]
+    elif bad == "window":
+        stop = 600e-6
+    else:
+        frequency = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.recovery(time, out, ready, start, stop, 1.8, frequency)
+
