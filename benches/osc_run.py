@@ -8,10 +8,9 @@ EDGE = 5e-9
 # A wake run holds the 25 cycles allowed for the wake-up, the 32 settled cycles of its figures and two
 # cycles of margin, at 98 kHz, the lowest that a trimmed part may run at.
 WAKE_STOP = RELEASE + 600e-6
-# A frequency is read from a short run after the kick's overshoot has gone, from 50 us to 110 us after
-# release. The last 40 us moved it by 0.005% at tt against the 150 us run used before.
+# A frequency is read from a short run, from 50 us after release, once the kick's overshoot has gone
 SHORT_FROM = RELEASE + 50e-6
-SHORT_STOP = RELEASE + 110e-6
+SHORT_STOP = RELEASE + 150e-6
 
 
 def body(code, vdd, extra=(), power_down=None):
@@ -24,7 +23,7 @@ def body(code, vdd, extra=(), power_down=None):
     return "\n".join(sources + list(extra) + [f".include {spice.ROOT / 'benches' / 'harness.spice'}"])
 
 
-def transient(folder, name, code, stop, vdd, extra=(), power_down=None):
+def transient(folder, name, code, stop, vdd, extra=(), power_down=None, max_step=50e-9):
     """Run from the operating point in power-down, release at RELEASE, and return the waveforms.
     extra holds more bench lines (a disturbance on OUT, for one). Where power_down is given, PD rises
     again then and the current from VCM is returned too."""
@@ -36,7 +35,7 @@ def transient(folder, name, code, stop, vdd, extra=(), power_down=None):
         names.append("ivcm")
         saves, columns = saves + " vvcm#branch", columns + " ivcm"
         lets.append("let ivcm = -vvcm#branch")
-    control = [f"save {saves}", f"tran 20n {stop:.4g} 0 50n", *lets, f"wrdata {name}.dat {columns}"]
+    control = [f"save {saves}", f"tran 20n {stop:.4g} 0 {max_step:.4g}", *lets, f"wrdata {name}.dat {columns}"]
     text = spice.deck(f"iccii_osc {name}, code {code}", body(code, vdd, extra, power_down), control)
     spice.run(text, folder, name)
     return spice.read_wrdata(f"{folder}/{name}.dat", names)
