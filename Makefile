@@ -12,7 +12,7 @@ sys.exit(any(importlib.metadata.version(name) != version for name, version in pi
 endef
 export PACKAGES_MET
 
-.PHONY: test unit python-packages layout layout-png signoff wake-plot datasheet-plots pending clean crossings records disturb-slow
+.PHONY: test unit python-packages layout layout-png signoff wake-plot datasheet-plots pending clean crossings records disturb-slow pd-entry
 
 test: unit layout signoff
 
@@ -58,4 +58,8 @@ records: layout python-packages
 # Disturb bench at slow_cold (outside CI)
 disturb-slow: layout python-packages
 	signoff sim signoff/iccii_osc.toml disturb --corner slow_cold --samples 0 --out build/disturb_slow
+
+# Power-down entry at tt (outside CI)
+pd-entry: layout python-packages
+	signoff sim signoff/iccii_osc.toml pd_entry --corner tt --samples 0 --out build/pd_entry
 

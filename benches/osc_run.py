@@ -14,10 +14,9 @@ SHORT_STOP = RELEASE + 150e-6
 
 
 def body(code, vdd, extra=(), power_down=None):
-    pd = [0, "{vdd}", RELEASE - EDGE / 2, "{vdd}", RELEASE + EDGE / 2, 0]
+    points = f"0 {{vdd}} {RELEASE - EDGE / 2:.4g} {{vdd}} {RELEASE + EDGE / 2:.4g} 0"
     if power_down is not None:
-        pd += [power_down - EDGE / 2, 0, power_down + EDGE / 2, "{vdd}"]
-    points = " ".join(point if isinstance(point, str) else f"{point:.6g}" for point in pd)
+        points += f" {power_down - EDGE / 2:.6g} 0 {power_down + EDGE / 2:.6g} {{vdd}}"
     sources = ["VVDD vdd 0 {vdd}", f"VPD pd_src 0 pwl({points})"]
     sources += [f"VT{bit} t{bit}_src 0 {level * vdd:.4g}" for bit, level in enumerate(trim.bits(code))]
     return "\n".join(sources + list(extra) + [f".include {spice.ROOT / 'benches' / 'harness.spice'}"])

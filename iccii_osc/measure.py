@@ -229,3 +229,33 @@ def recovery(time, out, ready, start, stop, vdd, frequency_hz, before=None, peri
     return {"recovered": True, "cycles": (max(settled, ready_at) - start) * frequency_hz,
             "overshoot_pct": float(overshoot), "final_vpp": final, "reason": ""}
 
+
+def moving_average(time, values, width):
+    """The mean over a window of width centred on each point (shortened at the ends of the run), from the
+    waveform's running integral. A step-to-step ringing of the simulator's trapezoidal rule, as on a
+    supply's current, integrates to nothing, so only the current that a meter would read is left."""
+    time, values = _check(time, values, "moving_average")
+    if not width > 0:
+        raise MeasureError("moving_average: the width must be positive")
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))])
+    start = np.clip(time - 0.5 * width, time[0], time[-1])
+    stop = np.clip(time + 0.5 * width, time[0], time[-1])
+    return (np.interp(stop, time, charge) - np.interp(start, time, charge)) / (stop - start)
+
+
+def stays_below(time, values, level, start):
+    """Interpolated time after start from which the waveform stays below level for the rest of the run
+    (start itself where it never rises above it). A waveform that ends above level has no such time."""
+    time, values = _check(time, values, "stays_below")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"stays_below: {start} is not inside the run")
+    late = time >= start
+    run_t, run_v = time[late], values[late]
+    above = np.nonzero(run_v >= level)[0]
+    if above.size == 0:
+        return float(start)
+    last = above[-1]
+    if last == run_v.size - 1:
+        raise MeasureError(f"stays_below: the waveform ends at {run_v[-1]:.4g}, above {level:.4g}")
+    v0, v1 = run_v[last], run_v[last + 1]
+    return float(run_t[last] + (v0 - level) / (v0 - v1) * (run_t[last + 1] - run_t[last]))

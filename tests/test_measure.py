@@ -256,3 +256,45 @@ def test_recovery_garbled_input_fails(bad):
     with pytest.raises(measure.MeasureError):
         measure.recovery(time, out, ready, start, stop, 1.8, frequency)
 
+
+def test_stays_below_known():
+    time = np.linspace(0, 100e-6, 10001)
+    current = 50e-6 * np.exp(-time / 5e-6)
+    # 50 uA falls to 100 nA after 5 us x ln(500)
+    assert measure.stays_below(time, current, 100e-9, 0.0) == pytest.approx(5e-6 * np.log(500), rel=1e-4)
+    assert measure.stays_below(time, current, 100e-9, 40e-6) == pytest.approx(40e-6)
+
+
+def test_stays_below_takes_the_last_exit():
+    time = np.linspace(0, 100e-6, 10001)
+    bump = np.where((time > 60e-6) & (time < 70e-6), 1.0, 0.0)
+    current = 1e-6 * np.exp(-time / 5e-6) + bump * 1e-6
+    assert measure.stays_below(time, current, 0.5e-6, 0.0) == pytest.approx(70e-6, abs=0.02e-6)
+
+
+def test_stays_below_ends_above_fails():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.stays_below(time, 1e-6 + 0 * time, 100e-9, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.stays_below(time, np.full(time.size, np.nan), 100e-9, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.stays_below(time, 0 * time, 100e-9, 200e-6)
+
+
+def test_moving_average_removes_step_ringing():
+    # 1 nA under a ringing of 4 uA that flips sign at every 200 ns step
+    time = np.arange(0, 200e-6, 200e-9)
+    ringing = 4e-6 * np.where(np.arange(time.size) % 2, 1.0, -1.0)
+    mean = measure.moving_average(time, 1e-9 + ringing, 2e-6)
+    assert np.allclose(mean[20:-20], 1e-9, atol=0.05e-9)
+
+
+def test_moving_average_of_a_ramp_has_no_lag():
+    time = np.linspace(0, 100e-6, 1001)
+    mean = measure.moving_average(time, time * 1e3, 10e-6)
+    assert np.allclose(mean[100:-100], time[100:-100] * 1e3, rtol=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.moving_average(time, time, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.moving_average(time, time[:-1], 1e-6)
