@@ -12,7 +12,7 @@ sys.exit(any(importlib.metadata.version(name) != version for name, version in pi
 endef
 export PACKAGES_MET
 
-.PHONY: test unit python-packages layout layout-png signoff wake-plot datasheet-plots pending clean crossings records disturb-slow pd-entry
+.PHONY: test unit python-packages layout layout-png signoff wake-plot datasheet-plots pending clean crossings records disturb-slow pd-entry code-ends thd-codes
 
 test: unit layout signoff
 
@@ -63,3 +63,15 @@ disturb-slow: layout python-packages
 pd-entry: layout python-packages
 	signoff sim signoff/iccii_osc.toml pd_entry --corner tt --samples 0 --out build/pd_entry
 
+# Wake at the ends of the bank: both at tt, code 0 at fast_hot and code 31 at slow_cold (outside CI)
+code-ends: layout python-packages
+	WAKE_CODE=0 signoff sim signoff/iccii_osc.toml wake --corner tt,fast_hot --samples 0 -j 2 --out build/code_ends/code0
+	WAKE_CODE=31 signoff sim signoff/iccii_osc.toml wake --corner tt,slow_cold --samples 0 -j 2 --out build/code_ends/code31
+
+# THD against the code at tt, one wake run a code, into build/thd_codes.png (outside CI)
+THD_CODES := 0 3 6 11 16 21 26 31
+thd-codes: layout python-packages
+	@status=0; for code in $(THD_CODES); do \
+	    WAKE_CODE=$$code signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0 --out build/thd_codes/code$$code || status=1; \
+	done; \
+	$(PYTHON) tools/thd_plot.py $(THD_CODES:%=build/thd_codes/code%) --output build/thd_codes.png && exit $$status
