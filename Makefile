@@ -65,8 +65,10 @@ pd-entry: layout python-packages
 
 # Wake at the ends of the bank: both at tt, code 0 at fast_hot and code 31 at slow_cold (outside CI)
 code-ends: layout python-packages
-	WAKE_CODE=0 signoff sim signoff/iccii_osc.toml wake --corner tt,fast_hot --samples 0 -j 2 --out build/code_ends/code0
-	WAKE_CODE=31 signoff sim signoff/iccii_osc.toml wake --corner tt,slow_cold --samples 0 -j 2 --out build/code_ends/code31
+	@status=0; \
+	WAKE_CODE=0 signoff sim signoff/iccii_osc.toml wake --corner tt,fast_hot --samples 0 -j 2 --out build/code_ends/code0 || status=1; \
+	WAKE_CODE=31 signoff sim signoff/iccii_osc.toml wake --corner tt,slow_cold --samples 0 -j 2 --out build/code_ends/code31 || status=1; \
+	exit $$status
 
 # THD against the code at tt, one wake run a code, into build/thd_codes.png (outside CI)
 THD_CODES := 0 3 6 11 16 21 26 31
