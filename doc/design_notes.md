@@ -95,3 +95,49 @@ The regulator's mismatch sizing and preset changes of commit 30836de left the tw
 - **THD of -28.3 dBc with fast transistors, 85 C and 1.62 V.** Current probes on commit a293c42 put the H2 in Z1 (6.0% of G2's current). At that corner the PTAT bias is highest and the lvt PMOS Vsg lowest, so the X-side split cascodes (64/1) sit 31 mV from triode when X sources current at 0.97 V. Their gate is the shared cascode bias, so the X swing's ceiling is about 1.0 V there. In a bench of one conveyor, lowering the Z mirror's degeneration (the slow_cold fix) raises this case's Z H2 from 1.8% to 3.0% at 1.2 uA of bias. The fix needs a separate, higher gate bias for the split cascodes, and is listed in signoff/pending.
 - **THD of -33.5 dBc (-33.7 dBc on commit 4f67ff7) with slow transistors, -40 C and 1.62 V, low passives.** In probes on commit a293c42 the triode MOS makes the H2, 5.1% of G2's current against a share of 21%, so a quarter of its own current, and Z2 adds 4.4%. The low passives also lower the gate divider's 2 MOhm, which moves the gate drive's phase, but the gate was not probed in this case, so the cause is not settled. Listed in signoff/pending.
 - **Earlier runs.** With the first bank the crossings missed the frequency rows (see trim_bank). The first cut's wake at fast_hot and 1.62 V met every row (8.4 cycles, 318 mVpp, -37.4 dBc) with the first conveyor.
+
+## Benches and CI time
+
+A CI run is paid for in ngspice run time, and every transient of the wake, trim, disturb and model benches is held to steps of at most 50 ns. That bound, not the circuit, sets their cost: a 720 us wake run takes 14,491 to 14,500 timepoints at each of tt, slow_cold and fast_hot, so a run's cost goes with its length. The threefold step count at fast_hot noted above no longer holds on the present circuits.
+
+We cut the runs where they were longer than their figures need:
+
+- The wake run stops 600 us after release instead of 720 us. That holds the 25 cycles allowed for wake-up, the 32 settled cycles of the amplitude and THD and two cycles of margin at 98 kHz, the lowest frequency of a trimmed part. A run with a fixed code (WAKE_CODE) keeps 720 us, because code 0 at tt runs at 74 kHz.
+- A mismatch sample (SIGNOFF_SEED set) runs the wake at code 11, the code that tt predicts, with no untrimmed run of its own. A run with a fixed code skips the untrimmed run too. A tt run whose prediction is not 11 says so in a note. In the CI run of commit 8eee441 samples 1 and 5 predicted code 12, so those two now run one code lower. Sample 1 at code 11 gives 9.94 cycles, 318.7 mVpp and -44.8 dBc (`signoff sim signoff/iccii_osc.toml wake --corner tt --samples 2`, commit 01772dc).
+- The trim search starts at the code that the bank's law predicts from the core's own R3 and C2 at the corner (one short op and ac run), taking the untrimmed frequency at tt to scale as 1/(R3 C2). This replaces the transistor run at code 9. It lands on the pair of codes around 100 kHz at tt and fast_hot, and one code below it at slow_cold (21), from where the search steps up as before.
+- The start-up bench runs its 1 ms supply ramp at fast_hot alone, where READY once rose twice (see bias_ref), and runs both ramps with steps of up to 200 ns. The ramps count READY's edges and check the oscillation at the end. With the longer steps READY rose within 0.4 us of its time with 50 ns steps at all three corners, and the amplitude at the end moved by at most 3 mVpp.
+- The model bench uses the wake bench's 600 us run.
+
+The short frequency runs (untrimmed and trim steps) stay at 150 us. Cut to 110 us, they moved the trim error at slow_cold by -0.04%, because the wake-up there is still settling at 110 us.
+
+Each figure below is the CPU time of one bench at one corner on one thread (`signoff sim signoff/iccii_osc.toml BENCH --corner CORNER --samples 0 -j 1`), with the extracted conveyors and bias reference and the other blocks as schematics. Before is commit ff445c9, after is commit 01772dc. Up to two such runs and four to six other ngspice runs shared the 8 cores, and the same 150 us run at tt took 45 to 67 s from one run to the next, so differences under about 20% are noise.
+
+| Bench | Runs after the cut | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| wake | 150 us, then 600 us | 291 to 212 s | 231 to 174 s | 262 to 226 s |
+| wake, mismatch sample | 600 us | 291 to 145 and 137 s (samples 1 and 2) | | |
+| trim | passives, then 2 or 3 runs of 150 us | 173 to 114 s | 165 to 133 s | 170 to 118 s |
+| startup | release, 10 us ramp, 1 ms ramp at fast_hot | 452 to 68 s | 470 to 66 s | 428 to 168 s |
+| model | as before, its wake run at 600 us | 450 to 423 s | | |
+| disturb (new) | 150 us, then 1.1 ms | 299 s | 278 s (make disturb-slow) | |
+| pd, stab | unchanged | 12 s, 118 s | 10 s, 111 s | 10 s, 97 s |
+| pd_entry (outside CI) | 350 us at 200 ns steps | 47 s | | |
+
+Every figure of the changed benches stayed within its noise (before, then after):
+
+| Bench and corner | Figures |
+|---|---|
+| wake, tt | 9.934 and 9.934 cycles, 308.57 and 308.58 mVpp, -45.904 and -45.904 dBc, 56.32 and 56.32 uA, 3.32 and 3.32% overshoot |
+| wake, slow_cold | 18.317 and 18.320 cycles, 321.29 and 321.27 mVpp, -50.035 and -50.007 dBc, 39.77 and 39.78 uA, 25.62 and 25.46% |
+| wake, fast_hot | 10.837 and 10.837 cycles, 299.72 and 299.80 mVpp, -39.938 and -39.939 dBc, 76.76 and 76.76 uA, 0.95 and 0.92% |
+| trim | -0.4450, +0.5027 and +0.7782% at codes 11, 23 and 3, unchanged |
+| startup | start_us and ramp_ready_edges unchanged, READY on the ramps within 0.4 us |
+| model, tt | wake_error_pct -11.96 and -11.96, loop_pm_deg 58.65 and 58.65 |
+
+From these times the 146 run-minutes of the `.ci/run` of commit 8eee441 (wake 84, start-up 30, trim 13, model 9.6, the rest 9.4) scale to about 87 with the disturb bench added: wake 46, start-up 7, trim 9, model 9, disturb 7 and the rest 9. This is an estimate from single-bench runs, not a CI run, and the whole macro's extraction will add its own slowdown.
+
+Two cuts were tried and not kept. The 50 ns bound on the wake run's steps sets its cost, and at 100 ns the tt wake run took 103 s against 255 s, but its amplitude moved by +0.7 mVpp, its THD by -0.07 dB and the untrimmed frequency by -0.018%, which is more than the noise of those figures. Shorter frequency runs are described above. The model bench spends about 140 s at tt in its three iccii_char runs, most of it in the Z output sweep, and about 60 s in reg_char, whose two runs with OUT's DC level moved give no figure of the model. Those decks were not changed here.
+
+- **No recovery after a pull on OUT.** The disturb bench at tt (`signoff sim signoff/iccii_osc.toml disturb --corner tt --samples 0`, commit 01772dc) pulls OUT to VSS through 1 kOhm for 2 us at 301 us. OUT sits at 0.02 to 0.34 V during the pull, and after its release the oscillation dies within two cycles and stays under 1 mVpp for about 330 us before it grows again near 660 us. READY falls in the pull and does not rise again before the run ends. The pull to VDD at 701 us meets that restart, and the envelope again decays and only grows again near 1000 us, to 708 mVpp. Both pulls print 39.6 cycles, the length of their windows. At slow_cold (`make disturb-slow`) both pulls print 39.5 cycles in the same way. The envelope decays, with the kick already spent and READY low, and grows again only after about 35 cycles, which points to the amplitude loop damping the core on a reading that recovers slowly rather than to a latch. The regulator's nodes were not probed in this run. The fix belongs to amp_reg, and the row stays unmet until then.
+- **THD at the low end of the bank.** A wake run at code 0 at tt (`WAKE_CODE=0 signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0`, commit 01772dc) gives -34.1 dBc at 74.0 kHz, against the specification's -36 dBc, with every other figure met (10.4 cycles, 310.0 mVpp). Code 31 at tt gives -46.2 dBc at 133.5 kHz with 48.5% overshoot and 14.9 cycles, code 0 at fast_hot gives -36.5 dBc, and code 31 at slow_cold gives 55.1 cycles and 52.0% overshoot, as listed before. No sign-off row runs at these codes, since tt, fast_hot and slow_cold trim to 11, 3 and 23. The harmonics at code 0 were not split or probed.
+- **A power-down current of microamps that was not there.** The first power-down entry bench read the supplies' currents point by point and found 3 to 5 uA from VDD 100 us after PD rose, and 2.9 uA after 2 ms. The current flips sign at every step: the trapezoidal rule rings on the supply's branch once PD has switched, and the ringing hardly decays. Its mean over 2 us is 1.7 nA after 100 us, with 50 ns and with 200 ns steps alike. The bench now reads each current over 2 us, as a meter would. The pd bench averages over 20 us and was not affected. The entry bench at tt (`make pd-entry`, commit 01772dc) gives READY low 12 ns after PD rises and less than 100 nA from VDD and VCM 6.0 us after it.
