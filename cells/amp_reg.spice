@@ -189,7 +189,7 @@ XZPD zero pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 * node cycled by 0.3 V until the kick.
 XTGN hold hpre zmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypasses XRZ during the preset
 XTGP hold hpreb zmid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRS zmid zero VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ 40 kOhm
+XRS zmid zero VSS sky130_fd_pr__res_high_po w=0.35 l=80  $ 80 kOhm, zero at 100 kHz
 
 * TRIODE MOS
 * The n-well sits on AMID, the midpoint of R2, so that body effect stays symmetric when node a
@@ -222,7 +222,7 @@ XPA2 o1m rres ptail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8
 XPM1 o1m o1m VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a 0.42 um mirror put 6 mV of offset on one tt sample
 XPM2 o1 o1m VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XO1PD o1 hpreb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPD hold o1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long enough to keep the loop's crossover under 1 MHz at fast_hot
+XPD hold o1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, so that the crossover stays near 600 kHz at fast_hot, where this stage's current is largest
 XPU1 pullup hpreb VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPU2 hold o1 pullup VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPU2 hold o1 pullup VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends amp_reg

@@ -52,6 +52,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **H2 of the triode MOS.** The MOS's gate carries about half of node a's swing, which cancels the square-law term of a triode channel. With its n-well on VCM, the body effect is not symmetric, because the node-a end becomes the source whenever node a is above VCM. In a bench of the MOS alone at the slow_cold operating point, its current carried 8.1% of H2 with an exact half-swing gate drive and the well on VCM, and under 0.01% with the well at the midpoint of node a and VCM. R2 is therefore split in two equal halves, and the midpoint biases the MOS's well. In the wake runs, THD at tt went from -42.7 to -52.0 dBc and at fast_hot from -36.9 to -41.3 dBc, while slow_cold went from -34.1 to -32.8 dBc, because a second H2 source there had partly cancelled the first (see iccii, Z mirror headroom).
 - **Preset comparator offset.** Its NMOS mirror at W = 0.42 um put 6 mV of offset on one tt sample, which moved the preset share. The mirror devices are now 2/8.
 - **Preset comparator rang.** benches/reg_stab.sp (double injection) gives the AMPREF follower 99.5 to 114 degrees, but the preset comparator kept only 7.9 degrees at tt, 36.1 at slow_cold and 2.9 at fast_hot. Its pair drives a high-impedance node whose push-pull output integrated straight onto the 20 pF zero node, so two poles sat inside its 418 kHz crossover at tt, and in the wake runs the hold node cycled between 0.33 and 0.66 V at fast_hot with a period of about 2 us until the kick. The bypass of XRZ during the preset now goes through 40 kOhm, which puts a zero under the crossover, and the output devices are twice as long. reg_stab then gives 54.0, 55.6 and 47.0 degrees at tt, slow_cold and fast_hot (with the AMPREF follower at 114 to 127 degrees), and the wake runs improve with it: 9.8, 18.0 and 10.9 cycles (from 12.8, 18.2 and 18.7) and 5.7%, 28.7% and 0.8% of overshoot (from 0.4%, 34.6% and 23.3%). Series resistors of 10 to 300 kOhm were tried, and a capacitor on the pair's output made it worse, because it moved the crossover below the zero.
+- **Preset loop at 41.9 degrees at fast_hot.** Doubling the preset drop to 20 mV doubled the preset loop's gain, and benches/reg_stab.sp gave it 50.2, 53.1 and 41.9 degrees at tt, slow_cold and fast_hot (`signoff sim signoff/iccii_core.toml reg_stab --corner tt,slow_cold,fast_hot --samples 0`). The push-pull output stage (XPD, XPU2) sets most of the gain through its crowbar current, which grows about tenfold from slow_cold to fast_hot, so the crossover ran from 135 kHz to 1.45 MHz. At fast_hot it reached the pole of the hold node's own capacitance behind XRS, and at the low end it sat close to the 200 kHz zero. The output devices are now three times longer (0.42/3 and 0.42/6), which lowers the gain, and XRS is 80 kOhm, which moves the zero to 100 kHz. The same command then gives 58.5, 54.1 and 53.5 degrees (crossovers of 274, 83 and 581 kHz), and the ten tt samples give 55.2 to 59.6 degrees. Two other changes made it worse: half the pair's tail current moved the pair's output pole into the crossover (30.8 degrees at slow_cold), and source degeneration of the pair (0.5 or 1 MOhm a side) left the bench's loop under 20 degrees. The weaker output stage slews the hold node more slowly after release, so benches/reg_char.sp, which reads the preset 4 to 5 us after BIAS_OK, gives 25.8%, 25.9% and 23.2% at tt, slow_cold and fast_hot (from 24.1%, 25.5% and 22.9%); in a scratch run of the same deck at tt the share reaches 24.1% about 11 us after release, 2 to 3 us later than before. The wake run at tt gives 10.0 cycles, 308.6 mVpp, -45.9 dBc and 3.3% of overshoot (`signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0`).
 - **Gate drive off in phase.** The gate divider (0.4 pF from node a, 0.31 pF from OUT, 2 MOhm to the zero node) gives the gate 0.50 of node a at -11.7 degrees at slow_cold, 0.44 at +0.1 degrees at tt and 0.38 at +11.9 degrees at fast_hot, read from the wake runs. The resistor's lead and OUT's ratio to node a both move with corner and code, so no pair of capacitors holds all three. A grounded 1 pF on the hold node with larger coupling capacitors held the phase within 5 degrees and gave -47.3 dBc at tt, but it put a pole near 23 kHz into the amplitude loop, and at slow_cold the envelope then cycled between 294 and 354 mVpp to the end of the run. That change was not kept.
 
 ## trim_bank
