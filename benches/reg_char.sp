@@ -35,8 +35,8 @@ ramid2 amid vcm 10meg
 .ic v(a)={vcm}
 
 * DEVICES UNDER TEST
-xreg vddreg vddareg 0 vcm out a amid amp ampref ireg pd ok ok ampref rsense rsense amp_reg
-xcmp vddcmp vddacmp 0 amp ampref vcm icmp ok pd ready ready_cmp
+xreg vddreg vddareg 0 vcm out a amid amp ampref ireg pd ok ok ampref rsense rsense ready oklo amp_reg
+xcmp vddcmp vddacmp 0 amp ampref vcm icmp ok pd ready oklo ready_cmp
 cready ready 0 5p
 
 * TRIODE COPY AND G2

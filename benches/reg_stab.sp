@@ -22,8 +22,8 @@ xsink1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 xsink2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vok okrun 0 {vdd}
-xreg vdd vdda 0 vcm out a amid amp ampref ireg pd okrun okrun fb rsense rsense amp_reg
-xcmp vdd vdda 0 amp ampref vcm icmp okrun pd ready ready_cmp
+xreg vdd vdda 0 vcm out a amid amp ampref ireg pd okrun okrun fb rsense rsense ready oklo amp_reg
+xcmp vdd vdda 0 amp ampref vcm icmp okrun pd ready oklo ready_cmp
 cready ready 0 5p
 lampdc ampdc amp 1meg
 xr2a a amid 0 sky130_fd_pr__res_high_po w=0.35 l=39.02
@@ -47,8 +47,8 @@ xsink1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 xsink2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vok okpre 0 0
-xreg vdd vdda 0 vcm out a amid amp ampref ireg pd okpre okpre ampref rdrain sense amp_reg
-xcmp vdd vdda 0 amp ampref vcm icmp okpre pd ready ready_cmp
+xreg vdd vdda 0 vcm out a amid amp ampref ireg pd okpre okpre ampref rdrain sense ready oklo amp_reg
+xcmp vdd vdda 0 amp ampref vcm icmp okpre pd ready oklo ready_cmp
 cready ready 0 5p
 xrh a vcm 0 sky130_fd_pr__res_high_po w=0.35 l=5
 ramid amid vcm 1k

@@ -1,4 +1,4 @@
-.subckt amp_reg VDD VDDA VSS VCM OUT NODEA AMID AMP AMPREF IREG PD BIAS_OK KICK FB RDRAIN SENSE
+.subckt amp_reg VDD VDDA VSS VCM OUT NODEA AMID AMP AMPREF IREG PD BIAS_OK KICK FB RDRAIN SENSE READY OKLO
 
 * CONTROL LOGIC
 XLI1 pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -14,10 +14,13 @@ XLI4 presetb preset VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 * The conveyors' cascode and tail biases settle 1 to 2 us after BIAS_OK. A kick fired before X3 drives
 * OUT is followed by X3's own step, which Z3 mirrors into node a and which starts the core near 150%
 * of its final amplitude, so the kick waits about 5 us more on a copy of the reference current.
-XGI1 okb BIAS_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A restart drops the kick as BIAS_OK would, and holds it down until the delay has discharged.
+XGI1 okb BIAS_OK okst VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGIA okst restartb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGI2 okb BIAS_OK VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGIC okb restartb VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGS kdly pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 62 nA
-XGD kdly okb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGD kdly okb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCGO kdly VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13  $ 0.34 pF, about 5 us
 XGI3 kdlyb kdly VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel limits crowbar on the slow edge
 XGI4 kdlyb kdly VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -43,6 +46,100 @@ XHP1 hstack PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 
 XHP2 hpre armed hstack VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XHI1 hpreb hpre VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHI2 hpreb hpre VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* RESTART MASK
+* Set when READY rises, and cleared in power-down and whenever the kick delay is discharged, so that
+* neither restart acts during a wake-up. Both latches carry 0.25 pF and 0.42/15 keepers, so that they
+* switch slower than the simulator's 50 ns step. With 50 fF and 0.42/4 keepers, a step in which the
+* restart latch switched landed this latch in its other state and cleared both before the kick moved.
+XKL1 kdlow kdly VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ low threshold
+XKL2 kdlow kdly VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCKL kdlow VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMI1 readyb READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI2 readyb READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKS seen readyb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMKR seen kdlow VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMKP seen PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI3 seenb seen VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI4 seenb seen VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1 seen seenb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak keepers
+XMK2 seen seenb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCMK1 seen VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF
+XCMK2 seenb VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* RESTART LATCH
+* Set by either restart timer and cleared once the kick delay has discharged, which also clears the
+* timers through the mask. A restart that cleared the timers itself settled half set, with the timer at
+* its inverter's threshold, and one cleared at the kick's fall ended before the delay had discharged.
+XRSP1 restart quietpb VDDA VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRSP2 restart quietnb VDDA VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRSN restart kdlow VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRSPD restart PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSI1 restartb restart VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSI2 restartb restart VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSK1 restart restartb VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak keepers
+XRSK2 restart restartb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCRS1 restart VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCRS2 restartb VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* DETECTOR RE-ARM
+* A valley or peak follower that has held a pulled level reads too much amplitude until it droops back,
+* so the detectors are preset again once AMP has stayed under READY's window for about three periods.
+XVS overs pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 13 nA
+XVP over OKLO overs VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVN over OKLO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVM over seenb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCOV over VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5  $ 0.79 pF, about three periods
+XVI1 overb over VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel limits crowbar on the slow edge
+XVI2 overb over VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVI3 rearm overb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVI4 rearm overb VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* CROSSING COMPARATORS
+* Node a settles on VCM through R2, so it gives the oscillation's mean with no filter (OUT's own mean
+* moves with the load). Each pair is skewed four units to one, about 50 mV at node a, so an
+* oscillation under about 100 mVpp counts as stopped and a small one that regrows without a kick
+* still restarts.
+XQTH qtailh pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 26 nA
+XQHA1 qha NODEA qtailh VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four units on node a
+XQHA2 qha NODEA qtailh VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQHA3 qha NODEA qtailh VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQHA4 qha NODEA qtailh VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQHB qhb VCM qtailh VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQHMA qhb qhb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQHMB qha qhb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQHI1 high qha VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel limits crowbar on the slow edge
+XQHI2 high qha VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQTL qtaill pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQLA qla NODEA qtaill VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQLB1 qlb VCM qtaill VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four units on VCM
+XQLB2 qlb VCM qtaill VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQLB3 qlb VCM qtaill VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQLB4 qlb VCM qtaill VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQLMA qlb qlb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQLMB qla qlb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQLI1 lowb qla VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQLI2 lowb qla VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* RESTART TIMERS
+* Each timer is cleared while node a is beyond its own threshold. With neither excursion for about two
+* periods, one of them runs out, whichever side node a stopped on.
+XTPS quietps pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 13 nA
+XTPP quietp high quietps VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTPN quietp high VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTPM quietp seenb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCTP quietp VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13  $ 0.35 pF, about two periods
+XTPI1 quietpb quietp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTPI2 quietpb quietp VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQLI3 lowbb lowb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQLI4 lowbb lowb VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTNS quietns pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTNP quietn lowbb quietns VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTNN quietn lowbb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTNM quietn seenb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCTN quietn VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XTNI1 quietnb quietn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTNI2 quietnb quietn VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIAS
 XB0 IREG IREG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight units of 125 nA
@@ -91,6 +188,8 @@ XDV VSS OUT detl VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.5
 XDVS detl pdet VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCDV detl VSS sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
 XDVR detl presetb VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDPA detp rearm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ re-arm
+XDVA detl overb VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * REPLICA PAIR
 * The followers conduct only near the extremes, at about five times their discharge current
@@ -196,6 +295,25 @@ XRS zmid zero VSS sky130_fd_pr__res_high_po w=0.35 l=80  $ 80 kOhm, zero at 100 
 * swings above VCM and its end becomes the source. With the well on VCM the MOS alone made 8% of H2
 * at the slow_cold operating point, which the half-swing gate drive does not cancel.
 XMR NODEA hold VCM AMID sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ 9 uS at slow_cold with the gate near VSS
+
+* RANGE BOUND
+* A replica unit at a fixed share of the reference current gives the gate level of about 60% of G2 at tt
+* and slow_cold, well above any settled share. Once the zero node, the hold node's mean, falls
+* below it, a comparator feeds 125 nA into the hold node, twice what the error stage can sink, so a
+* pulled OUT can no longer turn the MOS fully on. Compared with the hold node itself, the clamp cut the
+* gate drive's negative peaks at slow_cold and held the amplitude near 390 mVpp.
+XBDR vbound vbound VCM VCM sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ replica of XMR
+XBDS vbound IREG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA
+XBT btail pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 26 nA
+XBA bout zero btail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBB bmir vbound btail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBMA bmir bmir VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBMB bout bmir VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN bpd bout bsrc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBI bsrc IREG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 125 nA
+XBP1 bpd bpd VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBP2 hold bpd VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBPPD bpd pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PRESET
 * Four triode units carry 240 nA from VCM, and the comparator sets their gate so that they drop what

@@ -22,8 +22,8 @@ XR4 OUT r4top VSS sky130_fd_pr__res_high_po w=0.35 l=86.06  $ G4, 86.6 kOhm, plu
 * TRIM, KICK, AMPLITUDE LOOP, READY
 XTRIM VCM x1 T0 T1 T2 T3 T4 VDD VSS d trim_bank
 XKICK VDD VSS VCM PD kick_ok a b plate r4top kick
-XREG VDD VDDA VSS VCM OUT a amid amp ampref ireg PD bias_ok kick_ok ampref rsense rsense amp_reg
-XCMP VDD VDDA VSS amp ampref VCM icmp bias_ok PD READY ready_cmp
+XREG VDD VDDA VSS VCM OUT a amid amp ampref ireg PD bias_ok kick_ok ampref rsense rsense READY oklo amp_reg
+XCMP VDD VDDA VSS amp ampref VCM icmp bias_ok PD READY oklo ready_cmp
 
 * WIRE LOAD ESTIMATES
 CWA a VSS 40f

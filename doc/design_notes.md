@@ -53,6 +53,11 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Preset comparator offset.** Its NMOS mirror at W = 0.42 um put 6 mV of offset on one tt sample, which moved the preset share. The mirror devices are now 2/8.
 - **Preset comparator rang.** benches/reg_stab.sp (double injection) gives the AMPREF follower 99.5 to 114 degrees, but the preset comparator kept only 7.9 degrees at tt, 36.1 at slow_cold and 2.9 at fast_hot. Its pair drives a high-impedance node whose push-pull output integrated straight onto the 20 pF zero node, so two poles sat inside its 418 kHz crossover at tt, and in the wake runs the hold node cycled between 0.33 and 0.66 V at fast_hot with a period of about 2 us until the kick. The bypass of XRZ during the preset now goes through 40 kOhm, which puts a zero under the crossover, and the output devices are twice as long. reg_stab then gives 54.0, 55.6 and 47.0 degrees at tt, slow_cold and fast_hot (with the AMPREF follower at 114 to 127 degrees), and the wake runs improve with it: 9.8, 18.0 and 10.9 cycles (from 12.8, 18.2 and 18.7) and 5.7%, 28.7% and 0.8% of overshoot (from 0.4%, 34.6% and 23.3%). Series resistors of 10 to 300 kOhm were tried, and a capacitor on the pair's output made it worse, because it moved the crossover below the zero.
 - **Preset loop at 41.9 degrees at fast_hot.** Doubling the preset drop to 20 mV doubled the preset loop's gain, and benches/reg_stab.sp gave it 50.2, 53.1 and 41.9 degrees at tt, slow_cold and fast_hot (`signoff sim signoff/iccii_core.toml reg_stab --corner tt,slow_cold,fast_hot --samples 0`). The push-pull output stage (XPD, XPU2) sets most of the gain through its crowbar current, which grows about tenfold from slow_cold to fast_hot, so the crossover ran from 135 kHz to 1.45 MHz. At fast_hot it reached the pole of the hold node's own capacitance behind XRS, and at the low end it sat close to the 200 kHz zero. The output devices are now three times longer (0.42/3 and 0.42/6), which lowers the gain, and XRS is 80 kOhm, which moves the zero to 100 kHz. The same command then gives 58.5, 54.1 and 53.5 degrees (crossovers of 274, 83 and 581 kHz), and the ten tt samples give 55.2 to 59.6 degrees. Two other changes made it worse: half the pair's tail current moved the pair's output pole into the crossover (30.8 degrees at slow_cold), and source degeneration of the pair (0.5 or 1 MOhm a side) left the bench's loop under 20 degrees. The weaker output stage slews the hold node more slowly after release, so benches/reg_char.sp, which reads the preset 4 to 5 us after BIAS_OK, gives 25.8%, 25.9% and 23.2% at tt, slow_cold and fast_hot (from 24.1%, 25.5% and 22.9%); in a scratch run of the same deck at tt the share reaches 24.1% about 11 us after release, 2 to 3 us later than before. The wake run at tt gives 10.0 cycles, 308.6 mVpp, -45.9 dBc and 3.3% of overshoot (`signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0`).
+- **No recovery after a pull of OUT.** In a settled tt run at code 11, OUT pulled to VSS through 1 kOhm for 2 us made the valley follower hold the pulled level, the loop drove the hold node to 0.14 V (the MOS near twice G2), the oscillation fell under 1 mVpp within 40 us and READY stayed low to the end of a 300 us run, with AMP reading too much amplitude throughout (scratch deck built like benches/osc_run.py with a bench switch, on commit 3a6e654). Three parts now handle it, all in amp_reg:
+  - The MOS's range is bounded. A replica unit of the MOS carries 1 uA from the reference and sets the gate level of about 60% of G2, and a comparator on the zero node feeds 125 nA into the hold node below it, more than the error stage sinks. After the same pull the hold node stops at the bound.
+  - The detectors are preset again (XDPA and XDVA beside XDPR and XDVR) once OKLO, the lower window comparator of ready_cmp, now a port, has reported too much amplitude for about three periods.
+  - Two comparators skewed by about 50 mV watch node a against VCM, and a timer on each side runs out when node a has not crossed that side's threshold for about two periods. The restart latch then drops the kick, which repeats the wake sequence (reset switches, preset, kick) with the bias on. A latch set by READY masks both from release until READY rises, and the discharge of the kick delay clears it again, so an ordinary kick and the restart's own kick trigger neither.
+- **Restart settled half set, then latches flipped in the simulator.** Clearing the timers straight from the restart latch left the latch at 0.4 to 0.55 V with the timer at its inverter's threshold, so the latch now clears only through the mask once the kick delay has discharged. With 50 fF latch nodes and 0.42/4 keepers, the transient step in which the restart latch switched landed the mask latch in its other state (all the cleared nodes rang about zero in that one step), and no kick followed; this happened in two of three tt runs. The latches now carry 0.25 pF and 0.42/15 keepers. Clamping the hold node itself, instead of the zero node, cut the gate drive's negative peaks at slow_cold, where the hold node carries about 60 mV of signal 30 mV above the bound, and that wake run settled near 390 mVpp with READY low.
 - **Gate drive off in phase.** The gate divider (0.4 pF from node a, 0.31 pF from OUT, 2 MOhm to the zero node) gives the gate 0.50 of node a at -11.7 degrees at slow_cold, 0.44 at +0.1 degrees at tt and 0.38 at +11.9 degrees at fast_hot, read from the wake runs. The resistor's lead and OUT's ratio to node a both move with corner and code, so no pair of capacitors holds all three. A grounded 1 pF on the hold node with larger coupling capacitors held the phase within 5 degrees and gave -47.3 dBc at tt, but it put a pole near 23 kHz into the amplitude loop, and at slow_cold the envelope then cycled between 294 and 354 mVpp to the end of the run. That change was not kept.
 
 ## trim_bank
