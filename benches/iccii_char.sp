@@ -1,14 +1,17 @@
 iccii characterization with the next conveyor's Y input on X
 .include cells/iccii.spice
+.include cells/bias_ref.spice
 
 * SUPPLIES AND BIAS
+* The conveyors run from the bias reference and its VDDA header, as in the macro, because the split
+* cascodes' gate bias follows the reference's PTAT current. The DUT's current is read at its VDDA and IBIAS pins.
 vdd vdd 0 {vdd}
-rvdda vdd vdda 1
 vcm_source vcm_source 0 {vcm}
 rvcm vcm_source vcm 1k
 vpd pd 0 0
-vpdb pdb 0 {vdd}
-ibias vdda ibias 1u
+xbias vdd vdda 0 pd pdb ibias_source ibias_next ibias_room ireg icmp bias_ok bias_ref
+vibias ibias_source ibias 0
+vsupply vdda vdda_dut 0
 
 * STIMULUS
 * The sine starts after 30 us, so the supply current is read from a quiet stretch before it.
@@ -18,17 +21,23 @@ ry y_source y 1k
 vz z 0 {vcm}
 
 * DEVICE UNDER TEST
-xdut vdd vdda 0 vcm y x x z ibias pd pdb iccii
+xdut vdd vdda_dut 0 vcm y x x x z ibias pd pdb iccii
 vix x_load x 0
 rload x_load vcm 63.7k
 
 * NEXT CONVEYOR
-vdd_next vdd_next 0 {vdd}
-rvdda_next vdd_next vdda_next 1
-ibias_next vdda_next ibias_next 1u
 vz_next z_next 0 {vcm}
-xnext vdd_next vdda_next 0 vcm x_load x_next x_next z_next ibias_next pd pdb iccii
+xnext vdd vdda 0 vcm x_load x_next x_next x_next z_next ibias_next pd pdb iccii
 rload_next x_next vcm 63.7k
+
+* HEADROOM CONVEYOR
+* The same 63.7 kOhm load takes 3.9 uA from X at 1.1 V, more than any conveyor sources in the macro.
+vcm_room_source vcm_room_source 0 {vcm}
+rvcm_room vcm_room_source vcm_room 1k
+vy_room y_room 0 dc {2*vcm - 1.1}
+vz_room z_room 0 {vcm}
+xroom vdd vdda 0 vcm_room y_room x_room x_room x_room z_room ibias_room pd pdb iccii
+rload_room x_room vcm_room 63.7k
 
 .control
 set num_threads=1
@@ -76,10 +85,26 @@ let vtail_mv = 1e3*min(min(v(xdut.y_src), v(xdut.y_ref_src)), min(v(xdut.x_src),
 print vtail_mv
 alter vy_dc dc={vcm}
 
+* HEADROOM WITH X AT 1.1 V
+* VSD of the output device, of the split cascodes and of the quarter-copy cascode. The split sources
+* are read at split5, whose unit carries the same current through the same resistor.
+dc vy_room 0.58 0.62 0.0025
+let vsd_out = v(vdda) - v(xroom.out_mid)
+let vsd_split = v(xroom.split5) - v(x_room)
+let vsd_copy = v(xroom.split5) - v(xroom.zgate)
+meas dc room_out find vsd_out when v(x_room)=1.1
+meas dc room_split find vsd_split when v(x_room)=1.1
+meas dc room_copy find vsd_copy when v(x_room)=1.1
+let room_out_mv = 1e3*room_out
+let room_split_mv = 1e3*room_split
+let room_copy_mv = 1e3*room_copy
+print room_out_mv room_split_mv room_copy_mv
+
 * SUPPLY CURRENT AND DISTORTION
 tran 20n 150u 0 20n
-meas tran idd_avg avg i(vdd) from=10u to=28u
-let idd_ua = -1e6*idd_avg
+meas tran idd_avg avg i(vsupply) from=10u to=28u
+meas tran ibias_avg avg i(vibias) from=10u to=28u
+let idd_ua = 1e6*(idd_avg + ibias_avg)
 print idd_ua
 * Ten periods are taken by a time mask, so the point count may follow the time step.
 linearize v(x)

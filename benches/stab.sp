@@ -1,4 +1,4 @@
-iccii follower loop gain by double injection at the X pair gate, with the load of each conveyor position
+iccii follower and inner loop gains by double injection, with the load of each conveyor position
 .include cells/iccii.spice
 .include cells/bias_ref.spice
 .include cells/trim_bank.spice
@@ -20,6 +20,10 @@ rcode_high code_high_source code_high 1k
 * reference gates through R4 and VCM, a positive loop of about 2% that is harmless closed but near unity
 * gain once the X pair gate is opened, which makes the opened loop unstable and its phase margin unreadable.
 * The probe source sits between X and the X pair gate (XS), and the current probe feeds X.
+* The inner loop's probe sits between X and the compensation capacitor (XC), and breaks the
+* Ahuja-style loop through the load cascode's source. The follower loop is opened for it at XS by
+* a choke and a capacitor (lopen, copen) that keep XS at X's DC, since with the capacitor broken
+* the closed follower loop is unstable and the inner loop's margin could not be read.
 * Every Y steps by 20 mV at 10 us for the transient check.
 
 * X1, TRIM BANK AT CODE 0
@@ -30,8 +34,11 @@ rvcm_load_x1 vcm_source_x1 vcm_load_x1 1k
 vy_x1 y_source_x1 0 dc {vcm} pwl(0 {vcm} 10u {vcm} 10.005u {vcm + 0.02})
 ry_x1 y_source_x1 y_x1 1k
 vz_x1 z_x1 0 {vcm}
-xconveyor_x1 vdd vdda 0 vcm_x1 y_x1 x_x1 xs_x1 z_x1 ibias_x1 pd pdb iccii
-vprobe_x1 xs_x1 x_x1 dc 0 ac 0
+xconveyor_x1 vdd vdda 0 vcm_x1 y_x1 x_x1 xs_x1 xc_x1 z_x1 ibias_x1 pd pdb iccii
+vprobe_x1 xs_open_x1 x_x1 dc 0 ac 0
+lopen_x1 xs_open_x1 xs_x1 1p
+copen_x1 xs_x1 0 1a
+vinner_x1 xc_x1 x_x1 dc 0 ac 0
 iprobe_x1 0 x_x1 dc 0 ac 0
 xbank_x1 vcm_load_x1 x_x1 code_low code_low code_low code_low code_low vdd 0 y_x1 trim_bank
 cwire_x1 x_x1 0 30f
@@ -43,8 +50,11 @@ rvcm_load_x1_top vcm_source_x1_top vcm_load_x1_top 1k
 vy_x1_top y_source_x1_top 0 dc {vcm} pwl(0 {vcm} 10u {vcm} 10.005u {vcm + 0.02})
 ry_x1_top y_source_x1_top y_x1_top 1k
 vz_x1_top z_x1_top 0 {vcm}
-xconveyor_x1_top vdd vdda 0 vcm_x1_top y_x1_top x_x1_top xs_x1_top z_x1_top ibias_x1_top pd pdb iccii
-vprobe_x1_top xs_x1_top x_x1_top dc 0 ac 0
+xconveyor_x1_top vdd vdda 0 vcm_x1_top y_x1_top x_x1_top xs_x1_top xc_x1_top z_x1_top ibias_x1_top pd pdb iccii
+vprobe_x1_top xs_open_x1_top x_x1_top dc 0 ac 0
+lopen_x1_top xs_open_x1_top xs_x1_top 1p
+copen_x1_top xs_x1_top 0 1a
+vinner_x1_top xc_x1_top x_x1_top dc 0 ac 0
 iprobe_x1_top 0 x_x1_top dc 0 ac 0
 xbank_x1_top vcm_load_x1_top x_x1_top code_high code_high code_high code_high code_high vdd 0 y_x1_top trim_bank
 cwire_x1_top x_x1_top 0 30f
@@ -56,13 +66,16 @@ rvcm_load_x2 vcm_source_x2 vcm_load_x2 1k
 vy_x2 y_source_x2 0 dc {vcm} pwl(0 {vcm} 10u {vcm} 10.005u {vcm + 0.02})
 ry_x2 y_source_x2 y_x2 1k
 vz_x2 z_x2 0 {vcm}
-xconveyor_x2 vdd vdda 0 vcm_x2 y_x2 x_x2 xs_x2 z_x2 ibias_x2 pd pdb iccii
-vprobe_x2 xs_x2 x_x2 dc 0 ac 0
+xconveyor_x2 vdd vdda 0 vcm_x2 y_x2 x_x2 xs_x2 xc_x2 z_x2 ibias_x2 pd pdb iccii
+vprobe_x2 xs_open_x2 x_x2 dc 0 ac 0
+lopen_x2 xs_open_x2 xs_x2 1p
+copen_x2 xs_x2 0 1a
+vinner_x2 xc_x2 x_x2 dc 0 ac 0
 iprobe_x2 0 x_x2 dc 0 ac 0
 xr3 x_x2 vcm_load_x2 0 sky130_fd_pr__res_high_po w=0.35 l=63.07
 cwire_x2 x_x2 0 20f
 vz_next z_next 0 {vcm}
-xnext vdd vdda 0 vcm_x2 x_x2 x_next x_next z_next ibias_next pd pdb iccii
+xnext vdd vdda 0 vcm_x2 x_x2 x_next x_next x_next z_next ibias_next pd pdb iccii
 xbank_next vcm_load_x2 x_next code_low code_low code_low code_low code_low vdd 0 x_x2 trim_bank
 
 * X3, R4 AND THE OUTPUT PIN
@@ -72,8 +85,11 @@ rvcm_load_x3 vcm_source_x3 vcm_load_x3 1k
 vy_x3 y_source_x3 0 dc {vcm} pwl(0 {vcm} 10u {vcm} 10.005u {vcm + 0.02})
 ry_x3 y_source_x3 y_x3 1k
 vz_x3 z_x3 0 {vcm}
-xconveyor_x3 vdd vdda 0 vcm_x3 y_x3 x_x3 xs_x3 z_x3 ibias_x3 pd pdb iccii
-vprobe_x3 xs_x3 x_x3 dc 0 ac 0
+xconveyor_x3 vdd vdda 0 vcm_x3 y_x3 x_x3 xs_x3 xc_x3 z_x3 ibias_x3 pd pdb iccii
+vprobe_x3 xs_open_x3 x_x3 dc 0 ac 0
+lopen_x3 xs_open_x3 xs_x3 1p
+copen_x3 xs_x3 0 1a
+vinner_x3 xc_x3 x_x3 dc 0 ac 0
 iprobe_x3 0 x_x3 dc 0 ac 0
 xr4 x_x3 vcm_load_x3 0 sky130_fd_pr__res_high_po w=0.35 l=86.06
 cpin x_x3 0 2p
@@ -89,18 +105,27 @@ set num_threads=1
 * Every unity crossing counts, because a peak of the loop gain above unity beyond the main crossing
 * marks a second loop near oscillation. A phase above zero at a crossing is wrapped by 360 deg.
 let pm_deg = 1000
+let inner_pm_deg = 1000
 foreach position x1 x1_top x2 x3
-  alter vprobe_$position acmag=1
+foreach loop probe inner
+  strcmp other_loop $loop probe
+  if $other_loop ne 0
+    alter lopen_$position = 1e6
+    alter copen_$position = 1
+  end
+  alter v{$loop}_$position acmag=1
   alter iprobe_$position acmag=0
   ac dec 40 1k 1g
   set voltage_run = $curplot
   let vx = v(x_$position)
-  alter vprobe_$position acmag=0
+  alter v{$loop}_$position acmag=0
   alter iprobe_$position acmag=1
   ac dec 40 1k 1g
   set current_run = $curplot
   alter iprobe_$position acmag=0
-  let iforward = -i(vprobe_$position)
+  alter lopen_$position = 1p
+  alter copen_$position = 1a
+  let iforward = -i(v{$loop}_$position)
   let tv = -{$voltage_run}.vx/({$voltage_run}.vx + 1)
   let ti = (1 - iforward)/iforward
   let loop_gain = (tv*ti - 1)/(tv + ti + 2)
@@ -119,6 +144,12 @@ foreach position x1 x1_top x2 x3
   let share = (1 - mag_low)/(mag_high - mag_low + (crossing eq 0))
   let phase_cross = phase_low + share*(phase_high - phase_low)
   let margin = 180 + phase_cross - 360*(phase_cross gt 0)
+
+  * A rising crossing (the inner loop's, near +90 deg, where the capacitor's zero lifts the gain) counts
+  * by its distance from -180 deg.
+  let rising = (mag_high gt mag_low)
+  let phase_wrapped = phase_cross - 360*(phase_cross gt 180) + 360*(phase_cross le -180)
+  let margin = (1 - rising)*margin + rising*(180 - abs(phase_wrapped))
   let score = crossing*margin + (1 - crossing)*1000
   let pm_now = vecmin(score)
   let ugf_mhz = vecmax(f[0,$&before_last]*(score le pm_now))/1e6
@@ -126,15 +157,28 @@ foreach position x1 x1_top x2 x3
   let dc_db = 20*log10(loop_mag[0])
 
   setplot const
-  let pm_$position = {$current_run}.pm_now
-  let ugf_mhz_$position = {$current_run}.ugf_mhz
-  let crossings_$position = {$current_run}.crossings
-  let dc_db_$position = {$current_run}.dc_db
-  print pm_$position ugf_mhz_$position crossings_$position dc_db_$position
-  if pm_$position lt pm_deg
-    let pm_deg = pm_$position
+  if $other_loop eq 0
+    let pm_$position = {$current_run}.pm_now
+    let ugf_mhz_$position = {$current_run}.ugf_mhz
+    let crossings_$position = {$current_run}.crossings
+    let dc_db_$position = {$current_run}.dc_db
+    print pm_$position ugf_mhz_$position crossings_$position dc_db_$position
+    if pm_$position lt pm_deg
+      let pm_deg = pm_$position
+    end
+  else
+    let inner_pm_$position = {$current_run}.pm_now
+    let inner_ugf_mhz_$position = {$current_run}.ugf_mhz
+    let inner_crossings_$position = {$current_run}.crossings
+    let inner_dc_db_$position = {$current_run}.dc_db
+    print inner_pm_$position inner_ugf_mhz_$position inner_crossings_$position inner_dc_db_$position
+    if inner_pm_$position lt inner_pm_deg
+      let inner_pm_deg = inner_pm_$position
+    end
   end
 end
+end
+print inner_pm_deg
 
 * STEP AT EVERY POSITION
 * The overshoot gives a margin through the second-order relations. Ringing left in the last 8 us

@@ -4,9 +4,9 @@
 XBIAS VDD VDDA VSS PD PDB ibias1 ibias2 ibias3 ireg icmp bias_ok bias_ref
 
 * CONVEYORS
-XC1 VDD VDDA VSS VCM d x1 x1 b ibias1 PD PDB iccii
-XC2 VDD VDDA VSS VCM a d d a ibias2 PD PDB iccii
-XC3 VDD VDDA VSS VCM b OUT OUT a ibias3 PD PDB iccii
+XC1 VDD VDDA VSS VCM d x1 x1 x1 b ibias1 PD PDB iccii
+XC2 VDD VDDA VSS VCM a d d d a ibias2 PD PDB iccii
+XC3 VDD VDDA VSS VCM b OUT OUT OUT a ibias3 PD PDB iccii
 
 * CAPACITORS
 XC2A a VSS sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85  $ C2, 20 pF

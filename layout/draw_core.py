@@ -359,8 +359,10 @@ class Drawing:
                 label_x = min(xs) - 0.1
 
                 # A sense track runs on to the pin of its sensed net, so that the level above ties them with a short strap.
+                # It runs to the sensed net's trunk instead where that net has no pad in this channel.
                 if net in self.beside:
-                    anchor = min(reach_of[self.beside[net]])
+                    sensed = self.beside[net]
+                    anchor = min(reach_of[sensed]) if sensed in reach_of else trunk_x[sensed]
                     xs = xs + [anchor]
                     label_x = anchor - 0.1
                 low, high = min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.6)
@@ -401,7 +403,7 @@ PLANS = {
         ],
     },
     "iccii": {
-        "beside": {"XS": "X"},
+        "beside": {"XS": "X", "XC": "X"},
         "rows": [
             {"kind": "res", "items": [
                 "R XRNSINK1:5 XRNSINK2:5 XRNREF:5 XRNSINK3:5 XRNSINK4:10 XRNSINK3:5 XRNREF:5 XRNSINK2:5 XRNSINK1:5 R",
@@ -409,11 +411,13 @@ PLANS = {
                 "XRNTURN:10 XRREF_SHIFT:10"]},
             {"kind": "n", "items": [
                 "D XNTAIL XNY_TAIL_IN XNX_TAIL_REF XNY_TAIL_REF XNX_TAIL_IN:2 XNY_TAIL_REF XNX_TAIL_REF XNY_TAIL_IN XNTAIL D",
-                "XPD_IBIAS XPD_NBIAS XPD_NTAIL XPD_ZGATE"]},
+                "XPD_IBIAS XPD_NBIAS XPD_NTAIL XPD_ZGATE XNPSPLIT_ON"]},
             {"kind": "res", "items": [
                 "R XRY_IN XRY_REF:2 XRY_IN:2 XRY_REF:2 XRY_IN XRX_IN XRX_REF:2 XRX_IN:2 XRX_REF:2 XRX_IN R",
                 "R XRPZSRC1:5 XRPZSRC2:5 XRPTURN:5 XRPZSRC3:5 XRPZSRC4:10 XRPZSRC3:5 XRPTURN:5 XRPZSRC2:5 XRPZSRC1:5 R",
-                "XRPTAIL:10",
+                "XRPTAIL:10 XRPSPLIT_SRC:10",
+                "XRPZ:2",
+                "XRPSPLIT:28",
                 "XRPSHIFT:4"]},
             [{"kind": "iso", "items": [
                 "y_well: D XNY_IN XNY_REF:2 XNY_IN:2 XNY_REF:2 XNY_IN D",
@@ -427,8 +431,8 @@ PLANS = {
              {"kind": "p", "items": [
                 "D XPLOAD_IN1 XPLOAD_OUT1 XPLOAD_OUT2 XPLOAD_IN2 D",
                 "D XPOUT1 XPOUT2 XPOUT3 XPOUT4 XPOUT5 D",
-                "D XPZSRC1 XPZSRC2 XPTURN XPZSRC3 XPZSRC4 XPTAIL D",
-                "XPD_PBIAS XPD_PCAS"]}],
+                "D XPZSRC1 XPZSRC2 XPTURN XPZSRC3 XPZSRC4 XPTAIL XPSPLIT_SRC D",
+                "XPD_PBIAS XPD_PCAS XPD_PSPLIT"]}],
             {"kind": "p", "items": [
                 "D XPLOAD_IN_CAS1:4 XPLOAD_OUT_CAS1:4 XPLOAD_OUT_CAS2:4 XPLOAD_IN_CAS2:4 D",
                 "D XPSPLIT1:2 XPSPLIT2:2 XPSPLIT3:2 XPSPLIT4:2 XPSPLIT5:4 XPSPLIT4:2 XPSPLIT3:2 XPSPLIT2:2 XPSPLIT1:2 D",
