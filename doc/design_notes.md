@@ -103,7 +103,7 @@ A CI run is paid for in ngspice run time, and every transient of the wake, trim,
 We cut the runs where they were longer than their figures need:
 
 - The wake run stops 600 us after release instead of 720 us. That holds the 25 cycles allowed for wake-up, the 32 settled cycles of the amplitude and THD and two cycles of margin at 98 kHz, the lowest frequency of a trimmed part. A run with a fixed code (WAKE_CODE) keeps 720 us, because code 0 at tt runs at 74 kHz.
-- A mismatch sample (SIGNOFF_SEED set) runs the wake at code 11, the code that tt predicts, with no untrimmed run of its own. A run with a fixed code skips the untrimmed run too. A tt run whose prediction is not 11 says so in a note. In the CI run of commit 8eee441 samples 1 and 5 predicted code 12, so those two now run one code lower. Sample 1 at code 11 gives 9.94 cycles, 318.7 mVpp and -44.8 dBc (`signoff sim signoff/iccii_osc.toml wake --corner tt --samples 2`, commit 01772dc).
+- A mismatch sample (SIGNOFF_SEED set) runs the wake at code 11, the code that tt predicts, with no untrimmed run of its own. A run with a fixed code skips the untrimmed run too. A tt run whose prediction is not 11 says so in a note. In the CI run of commit 8eee441 samples 1 and 5 predicted code 12, so those two now run one code lower. The ten samples at code 11 (`signoff sim signoff/iccii_osc.toml wake --corner tt --samples 10 -j 2`, commit 01772dc) give 276.8 to 329.1 mVpp and -49.6 to -44.7 dBc, so the mismatch rows stay met. Samples 1 and 5 give 318.7 and 323.4 mVpp, -44.8 and -44.7 dBc, and 9.9 and 16.2 cycles, and the other eight give the wake-up counts and overshoots of that CI run to the digits the datasheet shows.
 - The trim search starts at the code that the bank's law predicts from the core's own R3 and C2 at the corner (one short op and ac run), taking the untrimmed frequency at tt to scale as 1/(R3 C2). This replaces the transistor run at code 9. It lands on the pair of codes around 100 kHz at tt and fast_hot, and one code below it at slow_cold (21), from where the search steps up as before.
 - The start-up bench runs its 1 ms supply ramp at fast_hot alone, where READY once rose twice (see bias_ref), and runs both ramps with steps of up to 200 ns. The ramps count READY's edges and check the oscillation at the end. With the longer steps READY rose within 0.4 us of its time with 50 ns steps at all three corners, and the amplitude at the end moved by at most 3 mVpp.
 - The model bench uses the wake bench's 600 us run.
@@ -115,13 +115,13 @@ Each figure below is the CPU time of one bench at one corner on one thread (`sig
 | Bench | Runs after the cut | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | wake | 150 us, then 600 us | 291 to 212 s | 231 to 174 s | 262 to 226 s |
-| wake, mismatch sample | 600 us | 291 to 145 and 137 s (samples 1 and 2) | | |
+| wake, mismatch sample | 600 us | 291 to 124 to 165 s (samples 1 to 10) | | |
 | trim | passives, then 2 or 3 runs of 150 us | 173 to 114 s | 165 to 133 s | 170 to 118 s |
 | startup | release, 10 us ramp, 1 ms ramp at fast_hot | 452 to 68 s | 470 to 66 s | 428 to 168 s |
-| model | as before, its wake run at 600 us | 450 to 423 s | | |
+| model | as before, its wake run at 600 us | 450 to 423 s | 506 to 472 s | 441 to 420 s |
 | disturb (new) | 150 us, then 1.1 ms | 299 s | 278 s (make disturb-slow) | |
 | pd, stab | unchanged | 12 s, 118 s | 10 s, 111 s | 10 s, 97 s |
-| pd_entry (outside CI) | 350 us at 200 ns steps | 47 s | | |
+| pd_entry (outside CI) | 350 us at 200 ns steps | 32 s | | |
 
 Every figure of the changed benches stayed within its noise (before, then after):
 
@@ -133,6 +133,7 @@ Every figure of the changed benches stayed within its noise (before, then after)
 | trim | -0.4450, +0.5027 and +0.7782% at codes 11, 23 and 3, unchanged |
 | startup | start_us and ramp_ready_edges unchanged, READY on the ramps within 0.4 us |
 | model, tt | wake_error_pct -11.96 and -11.96, loop_pm_deg 58.65 and 58.65 |
+| model, slow_cold and fast_hot | wake_error_pct -41.92 and -41.94, -7.99 and -7.99 (no row there), loop_pm_deg 46.41 and 46.41, 67.93 and 67.93 |
 
 From these times the 146 run-minutes of the `.ci/run` of commit 8eee441 (wake 84, start-up 30, trim 13, model 9.6, the rest 9.4) scale to about 87 with the disturb bench added: wake 46, start-up 7, trim 9, model 9, disturb 7 and the rest 9. This is an estimate from single-bench runs, not a CI run, and the whole macro's extraction will add its own slowdown.
 
