@@ -70,14 +70,13 @@ xpsplit4 X psplit split4 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18
 xrsplit5 out_mid split5 VSS sky130_fd_pr__res_high_po w=0.35 l=150  $ quarter copy to the Z mirror
 xpsplit5 zgate psplit split5 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ quarter copy cascode
 
-* SPLIT AND Z SOURCE CASCODE BIAS
-* The cascodes that face X and Z take their gates from a PTAT drop above VSS instead of the shared
-* cascode bias, which follows VDDA. At ff, 85 C and 1.62 V the shared bias left the split cascodes 9 mV
-* of VSD with X at 1.1 V, and a fixed step above it would starve the output device at ss, -40 C. Their
-* lvt Vsg falls as the PTAT drop rises, so their sources stay near 1.2 V over the corners and crossings.
+* SPLIT CASCODE BIAS
+* The split cascodes take their gate from a PTAT drop above VSS instead of the shared cascode bias,
+* which follows VDDA. At ff, 85 C and 1.62 V the shared bias left them 9 mV of VSD with X at 1.1 V,
+* and a fixed step above it would starve the output device at ss, -40 C. Their lvt Vsg falls as the
+* PTAT drop rises, so their sources stay near 1.2 V over the corners and crossings.
 xrpsplit_src VDDA psplit_src VSS sky130_fd_pr__res_high_po w=0.35 l=200  $ as the turnaround source
-xpsplit_src pz pbias psplit_src VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ uncascoded, its drain reaches 0.87 V at ff, 85 C
-xrpz pz psplit VSS sky130_fd_pr__res_high_po w=0.35 l=49  $ Z source cascodes 8% higher, where Z needs the room
+xpsplit_src psplit pbias psplit_src VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ uncascoded, its drain reaches 0.8 V at ff, 85 C
 xrpsplit psplit psplit_low VSS sky130_fd_pr__res_high_po w=0.35 l=616  $ 0.66 V at tt; 624 left the output device 99.7 mV at slow_cold
 xnpsplit_on psplit_low PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ opens the divider in power-down
 
@@ -118,16 +117,16 @@ xnzout_cas4 Z IBIAS zout_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16
 * Z SOURCE
 xrpzsrc1 VDDA zsrc_src1 VSS sky130_fd_pr__res_high_po w=0.35 l=200  $ Z source unit, as the turnaround
 xpzsrc1 zsrc_mid pbias zsrc_src1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ Z source unit 1 of 4, 1 uA
-xpzsrc_cas1 Z pz zsrc_mid VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ cascoded for low Z conductance
+xpzsrc_cas1 Z pcas zsrc_mid VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ cascoded for low Z conductance
 xrpzsrc2 VDDA zsrc_src2 VSS sky130_fd_pr__res_high_po w=0.35 l=200  $ Z source unit 2 of 4
 xpzsrc2 zsrc_mid pbias zsrc_src2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ Z source unit 2 of 4
-xpzsrc_cas2 Z pz zsrc_mid VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ Z source unit 2 of 4
+xpzsrc_cas2 Z pcas zsrc_mid VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ Z source unit 2 of 4
 xrpzsrc3 VDDA zsrc_src3 VSS sky130_fd_pr__res_high_po w=0.35 l=200  $ Z source unit 3 of 4
 xpzsrc3 zsrc_mid pbias zsrc_src3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ Z source unit 3 of 4
-xpzsrc_cas3 Z pz zsrc_mid VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ Z source unit 3 of 4
+xpzsrc_cas3 Z pcas zsrc_mid VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ Z source unit 3 of 4
 xrpzsrc4 VDDA zsrc_src4 VSS sky130_fd_pr__res_high_po w=0.35 l=200  $ Z source unit 4 of 4
 xpzsrc4 zsrc_mid pbias zsrc_src4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ Z source unit 4 of 4
-xpzsrc_cas4 Z pz zsrc_mid VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ Z source unit 4 of 4
+xpzsrc_cas4 Z pcas zsrc_mid VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ Z source unit 4 of 4
 
 * POWER-DOWN CLAMPS
 xpd_pbias pbias PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, DC clamp

@@ -416,7 +416,6 @@ PLANS = {
                 "R XRY_IN XRY_REF:2 XRY_IN:2 XRY_REF:2 XRY_IN XRX_IN XRX_REF:2 XRX_IN:2 XRX_REF:2 XRX_IN R",
                 "R XRPZSRC1:5 XRPZSRC2:5 XRPTURN:5 XRPZSRC3:5 XRPZSRC4:10 XRPZSRC3:5 XRPTURN:5 XRPZSRC2:5 XRPZSRC1:5 R",
                 "XRPTAIL:10 XRPSPLIT_SRC:10",
-                "XRPZ:2",
                 "XRPSPLIT:28",
                 "XRPSHIFT:4"]},
             [{"kind": "iso", "items": [

@@ -25,11 +25,41 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Mismatch of the first cut.** Ten tt samples of benches/iccii_char.sp gave small-signal alpha of 0.921 to 1.079, Z offset of -1.62 to +0.88 uA and X offset of -16 to +28 mV. The Z path was a quarter-size copy mirrored four times up through 4 um2 devices near weak inversion, and the Z source and the X sink came from different references. The mirrors are now sized from Pelgrom's law: repeated 4/4 units with 0.2 V of res_high_po degeneration, a turnaround that feeds the PMOS bias from a copy of the sink unit, 20/2 pair devices, and an output device split 4:1 by matched resistors. The same ten samples now give alpha of 0.9863 to 1.0002, beta of 0.9919 to 0.9984, Z offset of -54.7 to +104.8 nA and X offset of -8.51 to +5.38 mV, with a lag of 2.07 to 2.08 degrees and 15.7 to 16.1 uA each. One sample is above the 100 nA we aimed at for the Z offset and three are beyond 5 mV of X offset. The macro's mismatch rows hold with them, so no further area was spent.
 - **25 MHz oscillation inside the follower.** With the resized mirrors, x1 and node d carried about 130 mVpp at 25 MHz in the macro. The Ahuja-style inner loop through the load cascode's source had lost its margin to the Cgs of the 32/2 cascodes. The load cascodes are now 8/1 and the split cascodes 64/1, at the same area, and the stab bench (double injection at the X sense pin, plus a 20 mV step at Y in every position) reads 66.6, 69.1 and 62.6 degrees at tt, slow_cold and fast_hot on the schematic. The inner loop on its own keeps only 13.6 degrees at tt and 11.3 degrees at fast_hot. It shows no ringing in the step runs, but it is thin, and a larger cascode would need a new look at it.
 - **Z mirror out of headroom at slow_cold.** After the body-effect fix in amp_reg, THD at slow_cold was still -32.8 dBc. Current probes in the slow_cold wake run showed the H2 coming from the Z outputs, 7.4% of G2's current in Z1 against 0.24% at tt. The bias reference's current is PTAT (about 0.7 uA at slow_cold against 1 uA at tt, from the ratio of the supply currents), so each follower's 2 uA of signal current moves its class-A output device over most of its range. An operating point of one conveyor at ss, 1.62 V and -40 C with 2.5 uA sourced from X showed why: the Z mirror's diode (4/4 units with 0.2 V of degeneration) carried 1.25 uA, its gate rose to 1.20 V, and the quarter-copy cascode above it was left with 50 mV, at the edge of triode. With a 46.8 kOhm load (the bank at code 24) and 120 mV at Y, Z1's current carried 4.8% of H2 and 5.9% of H3 in that bench. At 0.16 V of degeneration it carries 0.47% and 2.1%, and the slow_cold wake run gives -49.8 dBc. Lower degeneration raised H2 again (1.6% at 0.1 V) and costs matching, so 0.16 V was kept. Ten tt samples of the extracted conveyor then give alpha of 0.989 to 1.005, beta of 0.988 to 0.999, X offset of -9.4 to +2.2 mV (two samples beyond 5 mV), Z offset of -22 to +106 nA (one above 100 nA), a lag of 2.27 to 2.30 degrees, a worst large-signal alpha of 0.978 over the Y sweep, and -57.4 to -55.9 dBc of distortion.
+- **Split cascodes out of headroom with fast transistors, 85 C and 1.62 V.** The crossing's wake gave -28.3 dBc (see Crossings). The split cascodes took the shared cascode gate, which sits a fixed drop below VDDA, and at that corner the reference's PTAT current (1.33 uA) and the low supply left them 9 mV of VSD with X at 1.1 V and 3.9 uA sourced, while the output device kept 180 mV (schematic operating point of one conveyor on bias_ref, not kept). A fixed step above the shared gate cannot share that out, because at slow_cold the output device had only 112 mV in the same case, and at the crossing the split cascodes were so deep in triode that raising their gate by 0.2 V still left them 61 mV. The split cascodes now take their gate from a divider of their own, psplit: a unit of the turnaround current into 616 um of res_high_po to VSS. The PTAT drop rises where the lvt Vsg falls, so the split sources stay near 1.2 V. A switch opens the divider in power-down and psplit is clamped to VDD. Sweeps of the divider (600 to 720 um, schematic) showed how narrow the window is: 624 um left the output device 99.7 mV at slow_cold on the extraction, and 660 um left it 86 mV. The cost is 1 uA a conveyor at tt.
+- **Z source cascodes moved with them, and moved back.** The Z source cascodes had the same fault at that crossing: 21 mV of VSD and 0.81 uS of Z conductance at Z = 1.07 V (schematic, one conveyor on bias_ref). On a tap 8% above psplit they kept 138 mV and 0.22 uS, but their 8/8 units, which run at 1.33 uA with L = 8 um, were then left near the edge of saturation against the turnaround that sets their current, and iccii_char gave a Z offset of 462 nA at that crossing against 5 nA before (`signoff sim tools/crossings.toml iccii_char --corner ff_hot_low_supply --samples 0` on commit 5e44b63). They are back on the shared gate.
+- **Headroom with X at 1.1 V.** benches/iccii_char.sp now biases its conveyors from bias_ref through its header, as in the macro, because psplit follows the reference's current, and a third conveyor with 3.9 uA sourced from X prints the VSD left on the output device (room_out_mv), on the split cascodes (room_split_mv, read at the copy cascode's source, which carries the same current through the same resistor) and on the copy cascode (room_copy_mv). The extracted figures below come from `signoff sim tools/crossings.toml iccii_char --corner CORNER --samples 0` on commit 5e44b63 (slow_cold and the ff crossing) and on a later state that differed from it only in capacitors and in the Z source cascodes' gate, neither of which moves these DC points (tt and fast_hot). The ss crossing was run on the schematic only, with a 620 um divider.
+
+  | Corner | room_out_mv | room_split_mv | room_copy_mv |
+  |---|---|---|---|
+  | tt | 271.7 | 108.3 | 92.4 |
+  | slow_cold | 102.2 | 147.7 | 26.7 |
+  | fast_hot | 424.0 | 107.3 | 119.9 |
+  | ff, 85 C, 1.62 V, low passives | 127.0 | 42.6 | 55.2 |
+  | ss, -40 C, 1.62 V, low passives (schematic) | 129 | 143 | 167 |
+
+  The shared gate left 180 mV, 9 mV and 112 mV for the first two columns at the ff crossing and at slow_cold in the same case (schematic). The copy cascode's 27 mV at slow_cold is what the shared gate left before too (the Z mirror's diode sits high there, see the previous entry). The split cascodes' 43 mV at the ff crossing is thin against 3.9 uA at 1.1 V, but the macro's own X peak is about 1.07 V at 2.3 uA.
+- **A thin inner compensation loop.** benches/stab.sp now breaks the Ahuja-style loop through the load cascode's source by double injection at a pin of its own (XC, the compensation capacitor's return to X), with the follower loop opened at XS by a choke and a capacitor that hold XS at X's DC. With the follower loop closed, the capacitor's break leaves an unstable follower, so no margin can be read there. It prints inner_pm_deg, the worst over the four positions, apart from pm_deg, which it does not enter while it is under 45 degrees. The loop crosses near 33 MHz with X lightly loaded (x1 at code 0), close to the cascode's own pole at gm/Ccomp (about 15 MHz) and the split sources' poles. A capacitor from the output device's gate to VDDA lowers the crossing, and each step of it takes margin from X3's follower loop, whose 2 pF then sees a lower second pole. Schematic runs of the AC part at tt, slow_cold and fast_hot:
+
+  | Gate capacitor | Ccomp | inner_pm_deg, tt / slow_cold / fast_hot | follower, worst position, tt / slow_cold / fast_hot |
+  |---|---|---|---|
+  | none | 0.29 pF | 14.9 / 21.3 / 13.3 | 65.3 / 68.4 / 60.5 (whole bench) |
+  | 0.05 pF | 0.29 pF | 31.1 / 36.5 / 28.3 | 61.0 / 64.5 / 56.2 |
+  | 0.07 pF | 0.29 pF | 36.5 / 41.5 / 33.4 | 59.4 / 63.1 / 54.6 |
+  | 0.07 pF | 0.27 pF | 38.2 / 43.2 / 35.2 | 56.7 / 60.7 / 51.7 |
+  | 0.1 pF | 0.29 pF | 42.1 at tt | 57.7 at tt |
+  | 0.1 pF | 0.24 pF | 46.7 / 51.1 / 43.6 | 50.4 / 54.8 / 45.2 |
+  | 0.2 pF | 0.29 pF | 58.3 at tt | 52.4 at tt |
+  | none | 0.2 pF | 24.3 at tt | 51.9 at tt |
+  | 0.05 pF from the gate to out_mid (Miller round the output device) | 0.29 pF | 59.4 at tt | 50.9 at tt |
+  | none, split cascodes halved to 32/1 | 0.29 pF | 19.1 at tt | 65.6 at tt |
+
+  On the extraction at fast_hot, 0.07 pF with Ccomp at 0.28 pF gave 40.9 degrees for the inner loop and 47.0 for pm_deg (the step on X3 overshot 21%), and 0.05 pF gave 37.3 and 48.7. The 0.05 pF step with Ccomp at 0.28 pF was drawn and run on the extraction: stab gave inner_pm_deg of 35.1, 37.4 and 36.9 degrees and pm_deg of 56.3, 61.4 and 49.5 degrees at tt, slow_cold and fast_hot, iccii_char's lag at tt rose from 2.29 to 2.33 degrees, and the wake at fast_hot and at the ff crossing met every row. At slow_cold, though, the untrimmed frequency fell to 78.48 kHz, the bank's law picked code 23, and the wake took 25.28 cycles with 32.4% of overshoot, against the 25 of wake_cycles (`signoff sim signoff/iccii_osc.toml wake --corner slow_cold --samples 0`). That row is met today, so the cell keeps its first compensation. On the extracted conveyor with the split bias, stab (`signoff sim signoff/iccii_core.toml stab --corner tt,slow_cold,fast_hot --samples 0`) gives inner_pm_deg of 21.8, 24.1 and 25.5 degrees (x1 at code 0 the worst, X3 at 54 to 68) and pm_deg of 63.3, 67.2 and 55.4 degrees at tt, slow_cold and fast_hot. The extraction's own capacitance on the output device's gate lifts the inner loop above the schematic's figures. A larger cascode current, or a gate capacitor together with a faster amplitude loop at slow_cold's top codes, would be the next steps.
 - **Still open.** The follower's phase lag at 100 kHz is 2.07 degrees at tt in its own bench. In the macro it grows with the trim bank's load, and in the slow_cold wake run at code 24 the x1 follower lagged node d by 4.7 degrees. Each degree of lag adds about 1.7% of G2 to the excess that the triode MOS must absorb.
 
 ## Layout
 
 - **A follower loop that the first stab bench could not see.** The closed-loop method of the first stab bench (T/(1-T) from the closed-loop gain) assumed matched pairs and reported 75.7 degrees, while a 20 mV step on the R4-loaded conveyor at fast_hot overshot 7.6%. The X pair now senses X through its own pin (XS), drawn beside X and tied to it at the top, so that the stab bench breaks the loop there by double injection. The drawn and extracted core keeps 56.1 degrees at fast_hot over ten mismatch samples, with no ringing in the step runs.
+- **Split bias drawn.** The divider's resistor is a new strip of 28 segments in the third resistor row, XRPSPLIT_SRC shares XRPTAIL's strip, XPSPLIT_SRC sits at the end of the 8/8 PMOS units, and the divider's switch and psplit's clamp join the power-down devices. XC, the compensation capacitor's return, is drawn like XS: its track runs on to X's trunk, where the top can tie it with a short strap. The conveyor grew from 167.3 x 181.8 um to 167.3 x 183.9 um, and `signoff run signoff/iccii_core.toml --only drc,lvs,pex` passes. While the gate capacitor was tried, a Ccomp of 11.8 um failed capm.4 and m4.3, because the script's via3 array leaves too little enclosure at that width (11.9 um passed). The planted Z unit fault was renewed for the moved lines and still fails LVS on a patched copy.
 - **Wire loads on the top.** iccii and bias_ref are drawn, and every row of signoff/iccii_osc.toml simulates their extraction (capacitance only). The wire-load estimates at the top (CWA, CWB, CWD, CWX1, CWOUT and the others) are kept, because they stand for the routing between the blocks, which is not drawn.
 
 ## amp_reg and ready_cmp
