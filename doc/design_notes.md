@@ -27,7 +27,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Z mirror out of headroom at slow_cold.** After the body-effect fix in amp_reg, THD at slow_cold was still -32.8 dBc. Current probes in the slow_cold wake run showed the H2 coming from the Z outputs, 7.4% of G2's current in Z1 against 0.24% at tt. The bias reference's current is PTAT (about 0.7 uA at slow_cold against 1 uA at tt, from the ratio of the supply currents), so each follower's 2 uA of signal current moves its class-A output device over most of its range. An operating point of one conveyor at ss, 1.62 V and -40 C with 2.5 uA sourced from X showed why: the Z mirror's diode (4/4 units with 0.2 V of degeneration) carried 1.25 uA, its gate rose to 1.20 V, and the quarter-copy cascode above it was left with 50 mV, at the edge of triode. With a 46.8 kOhm load (the bank at code 24) and 120 mV at Y, Z1's current carried 4.8% of H2 and 5.9% of H3 in that bench. At 0.16 V of degeneration it carries 0.47% and 2.1%, and the slow_cold wake run gives -49.8 dBc. Lower degeneration raised H2 again (1.6% at 0.1 V) and costs matching, so 0.16 V was kept. Ten tt samples of the extracted conveyor then give alpha of 0.989 to 1.005, beta of 0.988 to 0.999, X offset of -9.4 to +2.2 mV (two samples beyond 5 mV), Z offset of -22 to +106 nA (one above 100 nA), a lag of 2.27 to 2.30 degrees, a worst large-signal alpha of 0.978 over the Y sweep, and -57.4 to -55.9 dBc of distortion.
 - **Split cascodes out of headroom with fast transistors, 85 C and 1.62 V.** The crossing's wake gave -28.3 dBc (see Crossings). The split cascodes took the shared cascode gate, which sits a fixed drop below VDDA, and at that corner the reference's PTAT current (1.33 uA) and the low supply left them 9 mV of VSD with X at 1.1 V and 3.9 uA sourced, while the output device kept 180 mV (schematic operating point of one conveyor on bias_ref, not kept). A fixed step above the shared gate cannot share that out, because at slow_cold the output device had only 112 mV in the same case, and at the crossing the split cascodes were so deep in triode that raising their gate by 0.2 V still left them 61 mV. The split cascodes now take their gate from a divider of their own, psplit: a unit of the turnaround current into 616 um of res_high_po to VSS. The PTAT drop rises where the lvt Vsg falls, so the split sources stay near 1.2 V. A switch opens the divider in power-down and psplit is clamped to VDD. Sweeps of the divider (600 to 720 um, schematic) showed how narrow the window is: 624 um left the output device 99.7 mV at slow_cold on the extraction, and 660 um left it 86 mV. The cost is 1 uA a conveyor at tt (the wake bench's idd_ua is 59.4 uA at tt, from 56.3). The crossing's wake on the extracted conveyor now gives -44.5 dBc, 10.7 cycles, 298.8 mVpp and 0.4% of overshoot with READY high, at code 4 (`signoff sim tools/crossings.toml wake --corner ff_hot_low_supply --samples 0` on commit 2603e10).
 - **Z source cascodes moved with them, and moved back.** The Z source cascodes had the same fault at that crossing: 21 mV of VSD and 0.81 uS of Z conductance at Z = 1.07 V (schematic, one conveyor on bias_ref). On a tap 8% above psplit they kept 138 mV and 0.22 uS, but their 8/8 units, which run at 1.33 uA with L = 8 um, were then left near the edge of saturation against the turnaround that sets their current, and iccii_char gave a Z offset of 462 nA at that crossing against 5 nA before (`signoff sim tools/crossings.toml iccii_char --corner ff_hot_low_supply --samples 0` on commit 5e44b63). They are back on the shared gate.
-- **Headroom with X at 1.1 V.** benches/iccii_char.sp now biases its conveyors from bias_ref through its header, as in the macro, because psplit follows the reference's current, and a third conveyor with 3.9 uA sourced from X prints the VSD left on the output device (room_out_mv), on the split cascodes (room_split_mv, read at the copy cascode's source, which carries the same current through the same resistor) and on the copy cascode (room_copy_mv). The extracted figures below come from `signoff sim tools/crossings.toml iccii_char --corner CORNER --samples 0` on commit 5e44b63 (slow_cold and the ff crossing) and on a later state that differed from it only in capacitors and in the Z source cascodes' gate, neither of which moves these DC points (tt and fast_hot). The ss crossing was run on the schematic only, with a 620 um divider.
+- **Headroom with X at 1.1 V.** benches/iccii_char.sp now biases its conveyors from bias_ref through its header, as in the macro, because psplit follows the reference's current, and a third conveyor with 3.9 uA sourced from X prints the VSD left on the output device (room_out_mv), on the split cascodes (room_split_mv, read at the copy cascode's source, which carries the same current through the same resistor) and on the copy cascode (room_copy_mv). The extracted figures below come from `signoff sim tools/crossings.toml iccii_char --corner CORNER --samples 0` on commit 5e44b63 (slow_cold and the ff crossing), on a later state that differed from it only in capacitors and in the Z source cascodes' gate, neither of which moves these DC points (tt and fast_hot), and on commit 2603e10 (the ss crossing; the ff crossing there repeats 126.5, 42.8 and 55.4 mV, with a Z offset of 5.3 nA).
 
   | Corner | room_out_mv | room_split_mv | room_copy_mv |
   |---|---|---|---|
@@ -35,7 +35,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
   | slow_cold | 102.2 | 147.7 | 26.7 |
   | fast_hot | 424.0 | 107.3 | 119.9 |
   | ff, 85 C, 1.62 V, low passives | 127.0 | 42.6 | 55.2 |
-  | ss, -40 C, 1.62 V, low passives (schematic) | 129 | 143 | 167 |
+  | ss, -40 C, 1.62 V, low passives | 119.0 | 139.8 | 142.0 |
 
   The shared gate left 180 mV, 9 mV and 112 mV for the first two columns at the ff crossing and at slow_cold in the same case (schematic). The copy cascode's 27 mV at slow_cold is what the shared gate left before too (the Z mirror's diode sits high there, see the previous entry). The split cascodes' 43 mV at the ff crossing is thin against 3.9 uA at 1.1 V, but the macro's own X peak is about 1.07 V at 2.3 uA.
 - **A thin inner compensation loop.** benches/stab.sp now breaks the Ahuja-style loop through the load cascode's source by double injection at a pin of its own (XC, the compensation capacitor's return to X), with the follower loop opened at XS by a choke and a capacitor that hold XS at X's DC. With the follower loop closed, the capacitor's break leaves an unstable follower, so no margin can be read there. It prints inner_pm_deg, the worst over the four positions, apart from pm_deg, which it does not enter while it is under 45 degrees. The loop crosses near 33 MHz with X lightly loaded (x1 at code 0), close to the cascode's own pole at gm/Ccomp (about 15 MHz) and the split sources' poles. A capacitor from the output device's gate to VDDA lowers the crossing, and each step of it takes margin from X3's follower loop, whose 2 pF then sees a lower second pole. Schematic runs of the AC part at tt, slow_cold and fast_hot:
