@@ -269,3 +269,127 @@ Review of the revised plan
 The oscillator's model (iccii_osc/model.py, described in the model notes) now stands in the
 covering runs of four findings: R2's amplitude-loop margin, R7's wake-up count against the
 transistors, T2's wake-up gain over the trim codes and T3's follower lag, each as its row says.
+
+Review of the macro as signed off, and of the revision after the drawn core
+---------------------------------------------------------------------------
+
+The signed-off macro was run where the sign-off runs do not go: both ends of the trim bank, the
+four crossings, a disturbance on OUT, the regulator's own loops and a clean clone with a bare
+Python. Cases W1 to W9 were found there, and X1 to X5 in a reading of the plan's revision by a
+reviewer with no part in it. No limit was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - W1
+     - THD falls with the trim code and the passives: -34.07 dBc at tt and code 0 against
+       -46.17 at code 31, H2 first, and the two low-passive crossings at -28.3 and -33.7 dBc.
+     - high
+     - The conveyor's split cascodes get a PTAT gate bias of their own (W5), which brings the
+       ff, 85 C, 1.62 V crossing to -44.5 dBc. The triode MOS's gate drive from AMID and the
+       narrower MOS (X4, X5) are not built, so code 0 at tt and the ss, -40 C, 1.62 V crossing
+       stay in signoff/pending (code0_tt_thd, crossing_ss_cold_low_passives).
+     - ``make crossings`` and ``make code-ends``, recorded in the design notes; ``make
+       thd-codes`` draws THD against the code at tt
+   * - W2
+     - A 2 us pull of OUT to VSS through 1 kOhm kills the oscillation for about 300 us, the
+       envelope then regrows to 760 mVpp and READY stays low.
+     - high
+     - The MOS's range is bounded at about 60% of G2, the detectors are re-armed after about
+       three periods above READY's window, and the wake sequence is restarted when node a
+       stops crossing VCM for about two periods, both masked until READY first rises (X1).
+     - disturb at tt in CI (the project's disturb_recovery row, at most 25 cycles);
+       ``make disturb-slow`` at slow_cold, recorded in the design notes
+   * - W3
+     - The overshoot follows the code: 48.5% at tt and code 31, 52% and 55.1 cycles at
+       slow_cold and code 31, against a fixed preset share of 24%.
+     - medium
+     - Not fixed. It needs the settled share narrowed (X2), which is not built; the cases stay
+       in signoff/pending (wake_overshoot, wake_slow_cold_code31, settled_share).
+     - overshoot_pct printed by wake at every corner and sample, ``make code-ends``
+   * - W4
+     - The preset comparator's loop keeps 41.9 degrees at fast_hot, and no row reads it; the
+       conveyor's inner loop (13.6 degrees at tt) is printed by no bench.
+     - medium
+     - The preset loop's output stage has less gain and its zero resistor is 80 kOhm, for
+       58.5, 53.7 and 53.6 degrees at tt, slow_cold and fast_hot. The conveyor's inner loop is
+       printed by stab as inner_pm_deg, at 21.8 to 25.5 degrees, and is not yet in the
+       stability row (signoff/pending: iccii_inner_loop, stab_every_loop).
+     - reg_stab at every corner (reg_stability row in signoff/iccii_core.toml); stab's
+       inner_pm_deg at every corner
+   * - W5
+     - At ff, 85 C, 1.62 V the X-side split cascodes on the shared cascode gate sit about
+       30 mV from triode with X near 1 V, and Z1 carries 6% of H2.
+     - medium
+     - A PTAT gate bias of their own, from a copy of the turnaround current into res_high_po,
+       leaves the output device 102 to 424 mV of VSD with X at 1.1 V and 3.9 uA sourced over
+       the corners and crossings.
+     - iccii_char prints room_out_mv, room_split_mv and room_copy_mv; wake at the ff, 85 C,
+       1.62 V crossing
+   * - W6
+     - One ``.ci/run`` costs about 146 run-minutes and took 57.7 minutes on 8 cores, so a
+       2-core machine or the whole extraction would pass CI's limit.
+     - medium
+     - The wake run stops 600 us after release, mismatch samples run at the typical code with
+       no untrimmed run, the trim search starts from the passives, and the 1 ms supply ramp
+       runs at fast_hot alone with 200 ns steps.
+     - run-minutes and wall time of ``.ci/run``, recorded in the README
+   * - W7
+     - Entering power-down is not simulated, though its times are figures that users need.
+     - low
+     - A power-down entry bench raises PD in a settled run and prints the time to READY low
+       and to 100 nA from VDD and VCM together.
+     - ``make pd-entry``, recorded in the datasheet
+   * - W8
+     - The README and the datasheet say that signoff does not read signoff/pending.
+     - low
+     - Both now say that signoff reads the rows keyed NAME:CHECK, and that the keys without a
+       colon are the project's own.
+     - none needed
+   * - W9
+     - In a clean clone with a bare Python, ``make wake-plot`` stops at ``import matplotlib``.
+     - medium
+     - requirements.txt pins the packages that CI tested, and ``make python-packages``, which
+       every Python target and ``.ci/run`` call, installs them where one is missing.
+     - ``make wake-plot`` in a clean clone with a bare venv, recorded in the design notes
+   * - X1
+     - A re-wake trigger on "amplitude below the window" fires only after the valley
+       follower's droop (26 to 50 cycles) and after every ordinary kick.
+     - high
+     - Detectors re-armed after about three periods above the window, the wake sequence
+       restarted when node a stops crossing VCM for about two periods, both masked until
+       READY first rises. The restart watches node a rather than OUT's mean, because node a
+       settles on VCM through R2 and needs no filter.
+     - disturb at tt in CI, ``make disturb-slow``; wake at every corner and sample (no false
+       restart)
+   * - X2
+     - The companions on node d add to the lag instead of cancelling it, so the planned cures
+       cannot bring the settled share into 5 to 12%.
+     - high
+     - Not built yet: the companions, the lead on R4, X1's own compensation and the model's
+       sweep of the share stay in signoff/pending (settled_share).
+     - none yet
+   * - X3
+     - The CI budget is already spent before the new benches and the whole extraction.
+     - medium
+     - As W6, with each cut measured against the old figures at the three corners.
+     - run-minutes and wall time of ``.ci/run``, recorded in the README
+   * - X4
+     - At a 5 to 12% share the present MOS runs near threshold, where its large-signal
+       conductance is 1.25 to 1.76 times the small-signal value that the preset matches.
+     - medium
+     - Not built, since the share was not narrowed (X2). The MOS's bound already comes from a
+       replica of its unit.
+     - none yet (signoff/pending: settled_share)
+   * - X5
+     - A level shift from AMID draws 0.45 to 0.6 uA from R2's midpoint and moves the kick by
+       about 13%.
+     - medium
+     - Not built (W1). The matched return source is part of the plan for it.
+     - none yet (signoff/pending: code0_tt_thd)

@@ -44,7 +44,7 @@ agreement with the transistors and its phase-noise estimate are in [doc/model.md
 
 ## Results
 
-The tables are build/signoff/iccii_osc/spec/table.md and build/signoff/iccii_core/spec/table.md of the sign-off run that `.ci/run` made in a fresh clone of commit 8eee441, with an empty HOME. In signoff/iccii_osc.toml the conveyors and bias_ref are simulated from their extracted layout (capacitance only), while amp_reg, ready_cmp, trim_bank and kick are still schematics with junction areas and the estimated wire loads of the top, which is why signoff labels the macro's rows "on the schematic". The verdicts were SIGNOFF PASS for iccii_osc, every binding row met (the THD stretch goal of -46 dBc, which gates nothing, is missed at fast_hot and by 0.1 dB at tt), the model's wake-up against the transistors (model_wake, -11.96% at tt) and the amplitude loop's margin from the model (58.65 degrees at tt) among them, and SIGNOFF PASS for iccii_core (DRC in KLayout and Magic, LVS in netgen, capacitance extraction, its two rows and the layout fault). Both planted circuit faults of iccii_osc were caught in the same run. signoff does not read signoff/pending, so the open items there (below) stand beside these verdicts.
+The tables are build/signoff/iccii_osc/spec/table.md and build/signoff/iccii_core/spec/table.md of the sign-off run that `.ci/run` made in a fresh clone of commit 8eee441, with an empty HOME. In signoff/iccii_osc.toml the conveyors and bias_ref are simulated from their extracted layout (capacitance only), while amp_reg, ready_cmp, trim_bank and kick are still schematics with junction areas and the estimated wire loads of the top, which is why signoff labels the macro's rows "on the schematic". The verdicts were SIGNOFF PASS for iccii_osc, every binding row met (the THD stretch goal of -46 dBc, which gates nothing, is missed at fast_hot and by 0.1 dB at tt), the model's wake-up against the transistors (model_wake, -11.96% at tt) and the amplitude loop's margin from the model (58.65 degrees at tt) among them, and SIGNOFF PASS for iccii_core (DRC in KLayout and Magic, LVS in netgen, capacitance extraction, its two rows and the layout fault). Both planted circuit faults of iccii_osc were caught in the same run. signoff reads the rows of signoff/pending keyed NAME:CHECK, and reports a failure listed there as open rather than failed; the rows with keys of the project's own (no colon) are ours alone, and signoff does not judge them.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -97,24 +97,33 @@ With PD low during a supply ramp, the bias reference holds BIAS_OK, and with it 
 
 ## Running it
 
-Two commands do everything on a fresh machine with the tools below:
+Two commands do everything on a fresh machine with the tools below, in this order:
 
 ```
 make wake-plot   # simulates the macro waking at tt and writes build/wake_tt.png of OUT and READY
-make test        # pytest, the drawn core, then signoff run on both configurations
+make test        # pytest, the drawn core, then signoff run on the three configurations
 ```
 
-After `make test`, `make datasheet-plots` redraws the datasheet's plots in doc/ from build/signoff and
-prints its tables. SHEET_BUILD and SHEET_CORE point it at another run's build folders.
+Every target that runs Python first calls `make python-packages`, which installs the pinned packages of
+requirements.txt with pip where one is missing or at another version, so a Python with only its
+standard library will do. After `make test`, `make datasheet-plots` redraws the datasheet's plots in
+doc/ from build/signoff and prints its tables. SHEET_BUILD and SHEET_CORE point it at another run's
+build folders.
 
-`.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest) and make, checks for
-ngspice, magic, netgen, signoff and the klayout module under $PYTHON_EXE, and calls `make test`.
+`.ci/run` installs make and, through `make python-packages`, the Python packages, checks for ngspice,
+magic, netgen, signoff and the klayout module under $PYTHON_EXE, and calls `make test`.
 `make layout` draws iccii and bias_ref into build/gds with layout/draw_core.py, and `make layout-png`
-refreshes the plots in doc/. `make crossings` runs the trim and wake benches at the four crossings of
-tools/crossings.toml, outside CI. `make records` runs the model bench and a few fixed-code
-transistor runs at tt, slow_cold and fast_hot, and writes the model's long records (frequency
-against every code, the amplitude loop's answer to a step of G2) into build/records and
-doc/records_frequency.png, also outside CI.
+refreshes the plots in doc/. These targets run outside CI, and their results are recorded in the
+design notes:
+
+| Target | Runs |
+|---|---|
+| `make crossings` | trim and wake at the four crossings of tools/crossings.toml |
+| `make code-ends` | wake at codes 0 and 31 at tt, code 0 at fast_hot and code 31 at slow_cold |
+| `make thd-codes` | wake at eight codes at tt, and THD against the code into build/thd_codes.png |
+| `make disturb-slow` | the disturb bench at slow_cold |
+| `make pd-entry` | PD raised in a settled run at tt: the time to READY low and to the power-down current |
+| `make records` | the model bench and fixed-code transistor runs at tt, slow_cold and fast_hot, and the model's long records into build/records and doc/records_frequency.png |
 
 The project needs ngspice, Magic, netgen, KLayout's Python module and the sky130A kit under
 $PDK_ROOT, and `signoff`, the sign-off command installed on this machine. signoff runs the benches

@@ -177,6 +177,6 @@ From these times the 146 run-minutes of the `.ci/run` of commit 8eee441 (wake 84
 
 Two cuts were tried and not kept. The 50 ns bound on the wake run's steps sets its cost, and at 100 ns the tt wake run took 103 s against 255 s, but its amplitude moved by +0.7 mVpp, its THD by -0.07 dB and the untrimmed frequency by -0.018%, which is more than the noise of those figures. Shorter frequency runs are described above. The model bench spends about 140 s at tt in its three iccii_char runs, most of it in the Z output sweep, and about 60 s in reg_char, whose two runs with OUT's DC level moved give no figure of the model. Those decks were not changed here.
 
-- **No recovery after a pull on OUT.** The disturb bench at tt (`signoff sim signoff/iccii_osc.toml disturb --corner tt --samples 0`, commit 01772dc) pulls OUT to VSS through 1 kOhm for 2 us at 301 us. OUT sits at 0.02 to 0.34 V during the pull, and after its release the oscillation dies within two cycles and stays under 1 mVpp for about 330 us before it grows again near 660 us. READY falls in the pull and does not rise again before the run ends. The pull to VDD at 701 us meets that restart, and the envelope again decays and only grows again near 1000 us, to 708 mVpp. Both pulls print 39.6 cycles, the length of their windows. At slow_cold (`make disturb-slow`) both pulls print 39.5 cycles in the same way. The envelope decays, with the kick already spent and READY low, and grows again only after about 35 cycles, which points to the amplitude loop damping the core on a reading that recovers slowly rather than to a latch. The regulator's nodes were not probed in this run. The fix belongs to amp_reg, and the row stays unmet until then.
+- **No recovery after a pull on OUT.** The disturb bench at tt (`signoff sim signoff/iccii_osc.toml disturb --corner tt --samples 0`, commit 01772dc) pulls OUT to VSS through 1 kOhm for 2 us at 301 us. OUT sits at 0.02 to 0.34 V during the pull, and after its release the oscillation dies within two cycles and stays under 1 mVpp for about 330 us before it grows again near 660 us. READY falls in the pull and does not rise again before the run ends. The pull to VDD at 701 us meets that restart, and the envelope again decays and only grows again near 1000 us, to 708 mVpp. Both pulls print 39.6 cycles, the length of their windows. At slow_cold (`make disturb-slow`) both pulls print 39.5 cycles in the same way. The envelope decays, with the kick already spent and READY low, and grows again only after about 35 cycles, which points to the amplitude loop damping the core on a reading that recovers slowly rather than to a latch. The regulator's nodes were not probed in this run. The fix is in amp_reg (see amp_reg and ready_cmp, No recovery after a pull of OUT), and with it the same bench gives 11.9 and 11.4 cycles at tt (`signoff sim signoff/iccii_osc.toml wake disturb --corner tt --samples 0`, before the CI run of this revision).
 - **THD at the low end of the bank.** A wake run at code 0 at tt (`WAKE_CODE=0 signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0`, commit 01772dc) gives -34.1 dBc at 74.0 kHz, against the specification's -36 dBc, with every other figure met (10.4 cycles, 310.0 mVpp). Code 31 at tt gives -46.2 dBc at 133.5 kHz with 48.5% overshoot and 14.9 cycles, code 0 at fast_hot gives -36.5 dBc, and code 31 at slow_cold gives 55.1 cycles and 52.0% overshoot, as listed before. No sign-off row runs at these codes, since tt, fast_hot and slow_cold trim to 11, 3 and 23. The harmonics at code 0 were not split or probed.
 - **A power-down current of microamps that was not there.** The first power-down entry bench read the supplies' currents point by point and found 3 to 5 uA from VDD 100 us after PD rose, and 2.9 uA after 2 ms. The current flips sign at every step: the trapezoidal rule rings on the supply's branch once PD has switched, and the ringing hardly decays. Its mean over 2 us is 1.7 nA after 100 us, with 50 ns and with 200 ns steps alike. The bench now reads each current over 2 us, as a meter would. The pd bench averages over 20 us and was not affected. The entry bench at tt (`make pd-entry`, commit 01772dc) gives READY low 12 ns after PD rises and less than 100 nA from VDD and VCM 6.0 us after it.
