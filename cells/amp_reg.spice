@@ -128,7 +128,7 @@ XTPS quietps pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=
 XTPP quietp high quietps VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTPN quietp high VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTPM quietp seenb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCTP quietp VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13  $ 0.35 pF, about two periods
+XCTP quietp VSS sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4  $ 0.7 pF, about two periods at fast_hot, where the timer's current is largest
 XTPI1 quietpb quietp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTPI2 quietpb quietp VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQLI3 lowbb lowb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -137,7 +137,7 @@ XTNS quietns pbias VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=
 XTNP quietn lowbb quietns VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTNN quietn lowbb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTNM quietn seenb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCTN quietn VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XCTN quietn VSS sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 XTNI1 quietnb quietn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTNI2 quietnb quietn VDDA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -44,37 +44,47 @@ agreement with the transistors and its phase-noise estimate are in [doc/model.md
 
 ## Results
 
-The tables are build/signoff/iccii_osc/spec/table.md and build/signoff/iccii_core/spec/table.md of the sign-off run that `.ci/run` made in a fresh clone of commit 8eee441, with an empty HOME. In signoff/iccii_osc.toml the conveyors and bias_ref are simulated from their extracted layout (capacitance only), while amp_reg, ready_cmp, trim_bank and kick are still schematics with junction areas and the estimated wire loads of the top, which is why signoff labels the macro's rows "on the schematic". The verdicts were SIGNOFF PASS for iccii_osc, every binding row met (the THD stretch goal of -46 dBc, which gates nothing, is missed at fast_hot and by 0.1 dB at tt), the model's wake-up against the transistors (model_wake, -11.96% at tt) and the amplitude loop's margin from the model (58.65 degrees at tt) among them, and SIGNOFF PASS for iccii_core (DRC in KLayout and Magic, LVS in netgen, capacitance extraction, its two rows and the layout fault). Both planted circuit faults of iccii_osc were caught in the same run. signoff reads the rows of signoff/pending keyed NAME:CHECK, and reports a failure listed there as open rather than failed; the rows with keys of the project's own (no colon) are ours alone, and signoff does not judge them.
+The tables are build/signoff/iccii_osc/spec/table.md and build/signoff/iccii_core/spec/table.md of the `.ci/run` made in a fresh clone of commit c0f4d6a, with an empty HOME. In signoff/iccii_osc.toml the conveyors and bias_ref are simulated from their extracted layout (capacitance only), while amp_reg, ready_cmp, trim_bank and kick are still schematics with junction areas and the estimated wire loads of the top, which is why signoff labels the macro's rows "on the schematic".
+
+That run ended with SIGNOFF FAIL on both iccii_osc and iccii_core, for two reasons. The ramp_ready row missed at fast_hot: READY rose and fell every 75 to 95 us after both supply ramps, 8 and 12 edges, while OUT stayed at 275 to 302 mVpp. The restart timer of the new recovery circuit ran out in the settled oscillation there, because its current, taken from the PTAT reference, is largest at fast_hot, so each restart repeated the wake sequence. Its two timer capacitors were doubled in the next commit, and the CI run of that commit is the one that signs this revision off or not. In iccii_core, reg_stability is met on the schematic (53.6 degrees at fast_hot), but amp_reg has no layout yet, so the row is now listed in signoff/pending. signoff reads the rows of signoff/pending keyed NAME:CHECK, and reports a failure listed there as open rather than failed; the rows with keys of the project's own (no colon) are ours alone, and signoff does not judge them. Every other binding row was met, among them the new disturb_recovery row (11.9 cycles after a pull to VSS and 11.4 after a pull to VDD at tt). The THD stretch goal of -46 dBc, which gates nothing, is missed at fast_hot. The reset_phase fault was caught. The preset_resistor_decimal fault was not caught, because the regulator's new range bound absorbs it, and it stays in as a listed miss.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole macro oscillates from power-down release and flags ready, typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole macro oscillates from power-down release and flags ready, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Frequency error from 100 kHz at the best trim code of each corner | at least -2, at most 2 | 0.7782 | % | fast_hot | -0.445 | 0.7782 | met on the schematic |
-| Untrimmed frequency at the nominal trim code (reported, not bound) | no limit | 95.402 | kHz | tt | 79.237 | 117.54 | measured on the schematic (stretch) |
-| Power-down release to amplitude within 10% of final with ready high | at most 25 | 18.317 | cycles | slow_cold | 9.9342 | 18.317 | met on the schematic |
-| Steady output amplitude, peak to peak | at least 255, at most 345 | 321.29 | mV | slow_cold | 299.72 | 321.29 | met on the schematic |
-| Steady output amplitude, peak to peak, mismatch run | at least 255, at most 345 | 329.15 | mV | tt sample 7 | 276.78 | 329.15 | met on the schematic |
-| THD over 32 settled cycles | at most -36 | -39.938 | dBc | fast_hot | -50.035 | -39.938 | met on the schematic |
-| THD over 32 settled cycles, mismatch run | at most -36 | -45.503 | dBc | tt sample 8 | -49.615 | -45.503 | met on the schematic |
-| THD over 32 settled cycles, stretch goal | at most -46 | -39.938 | dBc | fast_hot | -50.035 | -39.938 | missed on the schematic (stretch) |
-| Active supply current | at most 70 | 56.324 | uA | tt | 56.324 | 56.324 | met on the schematic |
-| Power-down current drawn from VDD and VCM together | at most 100 | 4.6961 | nA | fast_hot | 4.6961 | 4.6961 | met on the schematic |
-| Power-down current drawn from VDD and VCM together, stretch goal | at most 20 | 4.6961 | nA | fast_hot | 4.6961 | 4.6961 | met on the schematic (stretch) |
-| Phase margin of each feedback loop with its real load | at least 45 | 56.337 | deg | fast_hot | 56.337 | 67.658 | met on the schematic |
-| Bias reference start-up after power-down release and after a supply ramp | at most 10 | 0.2708 | us | slow_cold | 0 | 0.2708 | met on the schematic |
-| Model wake-up cycle count against transistors | at least -15, at most 15 | -11.96 | % | tt | -11.96 | -11.96 | met on the schematic |
-| READY rises once and stays high after a 10 us and a 1 ms supply ramp | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Phase margin of the amplitude loop, from the model | at least 45 | 58.65 | deg | tt | 58.65 | 58.65 | met on the schematic |
+| Frequency error from 100 kHz at the best trim code of each corner | at least -2, at most 2 | 0.5298 | % | tt | -0.4528 | 0.5298 | met on the schematic |
+| Untrimmed frequency at the nominal trim code (reported, not bound) | no limit | 94.47 | kHz | tt | 78.548 | 116.09 | measured on the schematic (stretch) |
+| Power-down release to amplitude within 10% of final with ready high | at most 25 | 21.697 | cycles | slow_cold | 7.8402 | 21.697 | met on the schematic |
+| Steady output amplitude, peak to peak | at least 255, at most 345 | 320.7 | mV | slow_cold | 299.44 | 320.7 | met on the schematic |
+| Steady output amplitude, peak to peak, mismatch run | at least 255, at most 345 | 328.78 | mV | tt sample 9 | 294.3 | 328.78 | met on the schematic |
+| THD over 32 settled cycles | at most -36 | -39.231 | dBc | fast_hot | -49.816 | -39.231 | met on the schematic |
+| THD over 32 settled cycles, mismatch run | at most -36 | -42.699 | dBc | tt sample 4 | -47.495 | -42.699 | met on the schematic |
+| THD over 32 settled cycles, stretch goal | at most -46 | -39.231 | dBc | fast_hot | -49.816 | -39.231 | missed on the schematic (stretch) |
+| Active supply current | at most 70 | 59.52 | uA | tt | 59.52 | 59.52 | met on the schematic |
+| Power-down current drawn from VDD and VCM together | at most 100 | 6.346 | nA | fast_hot | 6.346 | 6.346 | met on the schematic |
+| Power-down current drawn from VDD and VCM together, stretch goal | at most 20 | 6.346 | nA | fast_hot | 6.346 | 6.346 | met on the schematic (stretch) |
+| Phase margin of each feedback loop with its real load | at least 45 | 55.421 | deg | fast_hot | 55.421 | 67.171 | met on the schematic |
+| Bias reference start-up after power-down release and after a supply ramp | at most 10 | 0.2744 | us | slow_cold | 0 | 0.2744 | met on the schematic |
+| Model wake-up cycle count against transistors | at least -15, at most 15 | -7.828 | % | tt | -7.828 | -7.828 | met on the schematic |
+| READY rises once and stays high after a 10 us supply ramp, and after a 1 ms ramp at fast_hot | at least 1, at most 1 | 12 |  | fast_hot | 1 | 12 | missed on the schematic |
+| Phase margin of the amplitude loop, from the model | at least 45 | 57.67 | deg | tt | 57.67 | 57.67 | met on the schematic |
+| Release of a 2 us pull of OUT to either rail to amplitude within 10% of final with READY high | at most 25 | 11.89 | cycles | tt | 11.39 | 11.89 | met on the schematic |
 
 The drawn core, from the run above:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the drawn conveyor's follower loop with its next stage as load | at least 45 | 56.337 | deg | fast_hot | 56.337 | 67.658 | met |
+| Phase margin of the drawn conveyor's follower loop with its next stage as load | at least 45 | 55.421 | deg | fast_hot | 55.421 | 67.171 | met |
 | Drawn bias reference start-up after power-down release | at most 10 | 0.45588 | us | slow_cold | 0.26165 | 0.45588 | met |
+| Phase margin of each of the amplitude regulator's feedback loops (preset loop, AMPREF follower) with its real load | at least 45 | 53.552 | deg | fast_hot | 53.552 | 58.514 | met on the schematic |
 
-In the tt mismatch run every one of the ten samples meets every row, at 276.8 to 329.2 mVpp, -49.6 to -45.5 dBc and 8.6 to 16.8 cycles. The wake bench prints the envelope's overshoot after the kick: 3.3% at tt, 25.6% at slow_cold, 0.9% at fast_hot, and 0.3 to 24.1% over the mismatch samples (24.1% in sample 8, 13.5% in sample 5, under 10% in the rest). Those two cases above the 20% we aim at, and the crossing and open-load cases of the design notes and of Using the macro, are listed in signoff/pending.
+The regulator's row in the core's configuration is held on the schematic of amp_reg until it is drawn.
+
+The tt corner now predicts code 12, while the ten mismatch samples run at code 11, the code that tt predicted before the conveyor's split-cascode bias (the wake bench states it). Every sample raises READY, at 294.3 to 328.8 mVpp, -47.5 to -42.7 dBc and 8.2 to 12.1 cycles. The wake bench prints the envelope's overshoot after the kick: 5.3% at tt, 30.7% at slow_cold, 0.8% at fast_hot, and 2.1 to 20.9% over the samples (20.9% in sample 7, 17.4% in sample 3, under 10% in the rest). The cases above the 20% we aim at are listed in signoff/pending.
+
+### CI time
+
+That `.ci/run` took about 35 minutes of wall time on 8 cores with nothing else running, against the 30 minutes we aim at, and its ngspice runs took 147.2 run-minutes in all (the sum over the run folders of build/signoff, from each folder's first file to its last), against a budget of 150. The model bench at tt (14.7 minutes, nine runs in a row) and the disturb bench (10.1 minutes) are the longest runs, and the model bench ends the run. signoff/pending lists the wall time. One wake run on the whole macro's extraction has not been timed, since the top is not drawn yet.
 
 ![Wake-up at tt](doc/wake_tt.png)
 

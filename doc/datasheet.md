@@ -56,7 +56,7 @@ The amplitude is a fixed share of VCM, and the load on OUT adds to G4 (see Appli
 
 ## Electrical characteristics
 
-The figures below come from the sign-off run of commit 8eee441 (`.ci/run` in a fresh clone), and are read from the spec/values.csv that signoff writes for each configuration. Typical is the tt corner. Min and max are taken over the three corners and, where a row has them, the ten fixed-seed mismatch samples at tt. That run's verdicts were SIGNOFF PASS for the drawn core and SIGNOFF PASS for the macro. The project's list of open items (signoff/pending), which signoff does not read, still holds cases outside the sign-off corners: two crossings of the ranges that miss THD, overshoots above the 20% we aim at, a slow wake-up at slow_cold and code 31, and the quadrature output, which is not built.
+The figures below come from the sign-off run of commit 8eee441 (`.ci/run` in a fresh clone), and are read from the spec/values.csv that signoff writes for each configuration. Typical is the tt corner. Min and max are taken over the three corners and, where a row has them, the ten fixed-seed mismatch samples at tt. That run's verdicts were SIGNOFF PASS for the drawn core and SIGNOFF PASS for the macro. The project's list of open items (signoff/pending) still holds cases outside the sign-off corners. signoff reads its rows keyed NAME:CHECK and reports a failure listed there as open, and the keys without a colon are the project's own. The tables below have not been renewed since that run. The revision that followed (a PTAT gate bias for the conveyor's split cascodes, the regulator's range bound, detector re-arm and restart, and a faster preset loop) is judged by the CI run that the README names, and its figures are in the README's results.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -201,7 +201,7 @@ The times are read from the waveforms of the wake runs (kick_ok and READY at VDD
 
 At tt, READY rises on the 1 ms ramp at 1.58 V, below the supply range, with OUT 10% under its final 308 mVpp. The part settles as the supply finishes its ramp.
 
-**Entering power-down.** No bench drives PD high while the macro runs, so the time from PD's rise to READY's fall and to the quiescent current was not simulated. In the netlist, PD discharges READY's filter node and turns off the bias reference's header through two inverters.
+**Entering power-down.** The power-down entry bench (`make pd-entry`) raises PD 250 us after release in a settled run at tt. READY falls 11.8 ns after PD rises, and the current drawn from VDD and VCM together stays below the specification's 100 nA from 6.0 us after PD's rise, settling at 1.8 nA. The currents are read as 2 us averages, because the simulator's trapezoidal rule rings on the supplies' branches once PD has switched. This run is on the circuits of commit c0f4d6a (extracted conveyors and bias reference, the other blocks schematic), outside CI.
 
 ## Application notes
 

@@ -89,6 +89,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
   - Two comparators skewed by about 50 mV watch node a against VCM, and a timer on each side runs out when node a has not crossed that side's threshold for about two periods. The restart latch then drops the kick, which repeats the wake sequence (reset switches, preset, kick) with the bias on. A latch set by READY masks both from release until READY rises, and the discharge of the kick delay clears it again, so an ordinary kick and the restart's own kick trigger neither.
 - **Restart settled half set, then latches flipped in the simulator.** Clearing the timers straight from the restart latch left the latch at 0.4 to 0.55 V with the timer at its inverter's threshold, so the latch now clears only through the mask once the kick delay has discharged. With 50 fF latch nodes and 0.42/4 keepers, the transient step in which the restart latch switched landed the mask latch in its other state (all the cleared nodes rang about zero in that one step), and no kick followed; this happened in two of three tt runs. The latches now carry 0.25 pF and 0.42/15 keepers. Clamping the hold node itself, instead of the zero node, cut the gate drive's negative peaks at slow_cold, where the hold node carries about 60 mV of signal 30 mV above the bound, and that wake run settled near 390 mVpp with READY low.
 - **Runs with the recovery in place (commit dc2bbbf, schematic regulator, extracted core).** The wake runs (`signoff sim signoff/iccii_osc.toml wake --corner tt,slow_cold,fast_hot --samples 0`) give 10.0, 18.4 and 9.5 cycles, 307.7, 320.4 and 299.2 mVpp, -45.9, -50.4 and -40.0 dBc and 3.6%, 26.8% and 8.6% of overshoot, with 56.5 uA at tt. The ten tt samples (`--corner tt --samples 10`) all raise READY and give 288.4 to 333.8 mVpp, -48.7 to -46.4 dBc, 9.8 to 24.9 cycles and 0.3 to 18.3% of overshoot. The new devices sit ahead of the rest of amp_reg, so these are a new draw of the regulator's mismatch. In sample 9 the preset left the kicked envelope decaying to about 70 mVpp before the loop let it grow, and READY rose at 24.9 cycles. The power-down current at fast_hot is 4.9 nA (pd bench). The start-up bench at the three corners gives a single READY edge on both supply ramps and at most 0.27 us of start. benches/reg_char.sp reads a preset of 25.9% at tt and at slow_cold, as before the recovery, and the model bench at tt gives a wake-up error of -3.4% and a loop margin of 58.6 degrees. benches/reg_stab.sp gives 58.5, 53.7 and 53.6 degrees (52.8 to 60.2 over the ten tt samples); at slow_cold the bound first sat 25 mV under the preset's gate level, its comparator took part in the preset loop (103 degrees at 56 kHz), and it moved to 1 uA. The disturb bench of the benches' branch, run on these circuits in a scratch copy, gives 12.48 cycles and 2.4% of overshoot after the pull to VSS and 11.52 cycles and 4.0% after the pull to VDD at tt. In a scratch deck at slow_cold and code 22 with the bound at 600 nA, the pull to VSS restarted 46 us after the pull and READY rose about 30 cycles after it, since a wake-up there takes 18 cycles on its own.
+- **READY rose and fell every 80 us at fast_hot once settled.** In the fresh-clone CI run of commit c0f4d6a the start-up bench at fast_hot (code 12, VDD 1.98 V after the ramp) counted 8 READY edges after its 10 us ramp and 12 after its 1 ms ramp, with OUT at 275 to 302 mVpp throughout, so the ramp_ready row missed. READY fell about 15 to 35 us after each rise and rose again about 60 us later, the length of a wake sequence, so this was the restart firing in a settled oscillation rather than a slow loop. The restart timers charge from the PTAT reference at about 13 nA at tt, more at fast_hot, and in a rerun of that bench's deck with the timers saved (`ngspice -b` on a copy of its ramp_10us.sp) they reached 0.69 V between node a's crossings, close to their inverters' threshold. That rerun itself kept READY high, as did the same deck run unchanged outside signoff, so the CI run's restart came from a margin of a few tens of mV that the simulator's path decided. A four times larger tail in the crossing comparators left the peaks at 0.62 to 0.66 V. The timer capacitors went from 0.35 to 0.7 pF, which brings the peaks to 0.31 V there, and the deck then raises READY once.
 - **The planted preset fault no longer fails function_tt.** With tests/faults/preset_resistor_decimal.patch applied to a copy of commit dc2bbbf, the tt wake run gives function_ok 1, 24.5 cycles, 307.7 mVpp and 39.4% of overshoot (`signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0`). The range bound now stops the faulty preset at about 60% of G2 instead of 1.5 times G2, so the kicked envelope is no longer lost. The slip is planted as before and the design was not changed to catch it; the reset-phase fault still gives function_ok 0.
 - **Gate drive off in phase.** The gate divider (0.4 pF from node a, 0.31 pF from OUT, 2 MOhm to the zero node) gives the gate 0.50 of node a at -11.7 degrees at slow_cold, 0.44 at +0.1 degrees at tt and 0.38 at +11.9 degrees at fast_hot, read from the wake runs. The resistor's lead and OUT's ratio to node a both move with corner and code, so no pair of capacitors holds all three. A grounded 1 pF on the hold node with larger coupling capacitors held the phase within 5 degrees and gave -47.3 dBc at tt, but it put a pole near 23 kHz into the amplitude loop, and at slow_cold the envelope then cycled between 294 and 354 mVpp to the end of the run. That change was not kept.
 
