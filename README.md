@@ -36,7 +36,7 @@ agreement with the transistors and its phase-noise estimate are in [doc/model.md
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VCM | input | 0.85 V common mode from an external source of at most 3 kOhm at 100 kHz (see below) |
+| VCM | input | 0.85 V common mode from an external source of at most 3 kOhm from DC to 100 kHz (see below) |
 | PD | input | high powers the macro down |
 | T4 to T0 | input | trim code, T4 is the MSB |
 | OUT | output | sine about VCM, 300 mVpp |
@@ -98,8 +98,8 @@ The macro contains no logic block, since its few gates are transistors inside th
 
 The datasheet's Application notes hold the runs behind this section and their tables: wake runs at tt with `signoff sim signoff/iccii_osc.toml wake --corner tt --samples 0` and `--at rvcm=3000,10000`, `--at vcm=0.80,0.90` or OUT's load changed, on commit 4f67ff7, whose circuits are those of commit 30836de (extracted conveyors and bias reference, the other blocks as schematics). In short:
 
-- The VCM pin carries the signal currents of R2, R3, R4, the trim bank and the triode MOS back to the common-mode source, so its source impedance enters the loop. At 3 kOhm every row is met (12.5 cycles, 307.3 mVpp, -45.5 dBc); at 10 kOhm the kick decays to about 39 mVpp, the envelope regrows too slowly and READY never rises. The source must stay at or below 3 kOhm at 100 kHz, which a larger source can meet with a capacitor on VCM (1 nF is 1.6 kOhm at 100 kHz); decoupled sources were not run.
-- OUT is the X terminal of the third conveyor, so its load adds to G4. Removing the nominal 2 pF and 1 MOhm lowers the untrimmed frequency by 4.4% (95.40 to 91.16 kHz), about two trim steps, so the trim code must be chosen with the real load in place.
+- The VCM pin carries the signal currents of R2, R3, R4, the trim bank and the triode MOS back to the common-mode source, so its source impedance enters the loop. At 3 kOhm every row is met (12.5 cycles, 307.3 mVpp, -45.5 dBc); at 10 kOhm the kick decays to about 39 mVpp, the envelope regrows too slowly and READY never rises. The source must stay at or below 3 kOhm from DC to 100 kHz. The pin also sinks the load's DC current through R4, so a larger source lowers VCM and with it the amplitude: a 100 kOhm source decoupled by 1 nF fails the amplitude and wake-up rows.
+- OUT is the X terminal of the third conveyor, so its load adds to G4. Removing the nominal 2 pF and 1 MOhm lowers the untrimmed frequency by 4.4% (95.40 to 91.16 kHz), about two trim steps, so the trim code must be chosen with the real load in place, at the supply and temperature of use.
 - With OUT unloaded the envelope overshoots by 52.4% after the kick (48.9% with the code held at 11), against 3.3% with the nominal load; every row is still met. signoff/pending lists it with the other overshoots above the 20% we aim at.
 - The regulated amplitude is a fixed share of VCM: 288.9 mVpp at 0.80 V and 328.0 mVpp at 0.90 V, about 0.39 mVpp per mV.
 

@@ -34,7 +34,7 @@ The macro contains no logic block. Its few gates (power-down buffers, the kick's
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
-| VCM | input | 0.85 V common mode, from a source of at most 3 kOhm at 100 kHz |
+| VCM | input | 0.85 V common mode, from a source of at most 3 kOhm from DC to 100 kHz |
 | PD | input | high powers the macro down, low starts it |
 | T4 to T0 | input | trim code, T4 is the MSB |
 | OUT | output | sine about VCM, 300 mVpp |
@@ -49,7 +49,7 @@ PD and T4 to T0 are CMOS inputs, driven to VSS or VDD. The testbenches drive the
 | Supply, VDD | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 27 | 85 | C |
 | Common mode, VCM | | 0.85 | | V |
-| VCM source impedance at 100 kHz | | 1 | 3 | kOhm |
+| VCM source impedance, DC to 100 kHz | | 1 | 3 | kOhm |
 | Load on OUT | | 2 pF in parallel with 1 MOhm | | |
 
 The amplitude is a fixed share of VCM, and the load on OUT adds to G4 (see Application notes).
@@ -110,7 +110,7 @@ The spectrum is taken over the last 32 cycles of the tt wake run, resampled at 2
 
 The bank sets G1 to a base of 0.59 of its nominal value plus 0.0461 for each step of the code, so G1 spans 0.59 to 2.02 of nominal. The nominal code is 9 (G1 at 1.005). Frequency goes as the square root of G1, so the bank spans 0.766 to 1.417 times the frequency at code 9, and its step falls from 3.8% at code 0 to 1.2% at code 30. Away from the ends of the bank, the best code leaves at most half a step of error, which is under 2% even at code 0. The table follows from the bank's law in iccii_osc/trim.py, with ideal conveyors.
 
-The trim code must be chosen at the part's own corner and with the real load on OUT in place, because the load adds to G4 (see Application notes). The untrimmed spread over the corners (79.2 to 117.5 kHz at code 9) is reported, not bound.
+The trim code must be found at the supply and temperature at which the part runs, and with the real load on OUT in place, because the load adds to G4 (see Application notes). On a slow part with high passives, a code found at 27 C and 1.8 V and then held at -40 C and 1.62 V fails the wake-up limit. The untrimmed spread over the corners (79.2 to 117.5 kHz at code 9) is reported, not bound.
 
 | Code | T4..T0 | G1 / nominal | f / f(code 9) | Step to next code (%) |
 |---|---|---|---|---|
@@ -215,7 +215,7 @@ The figures in this section come from wake runs at tt on commit 4f67ff7, whose c
 | 3 kOhm | 11 | 12.53 | 307.3 mVpp | -45.5 dBc | 1.2% | 1 |
 | 10 kOhm | 10 | none | none | none | none | 0 |
 
-At 10 kOhm the kick's 965 mVpp decays to about 39 mVpp within 100 us of release, the envelope then grows slowly, to 219 mVpp at 700 us, and READY never rises. The source must therefore stay at or below 3 kOhm at 100 kHz, which a larger source can meet with a capacitor on VCM (1 nF is 1.6 kOhm at 100 kHz). Decoupled sources were not run.
+At 10 kOhm the kick's 965 mVpp decays to about 39 mVpp within 100 us of release, the envelope then grows slowly, to 219 mVpp at 700 us, and READY never rises. The source must therefore stay at or below 3 kOhm from DC to 100 kHz. The pin also sinks the load's DC current through R4, so a larger source lowers VCM and with it the amplitude: a 100 kOhm source decoupled by 1 nF fails the amplitude and wake-up rows.
 
 **Load and common mode.** OUT is the X terminal of the third conveyor, so its load adds to G4 and moves the frequency, and the regulated amplitude is a fixed share of VCM. Wake runs at tt on the same commit (`--at rload=1e12 --at cload=1e-15`, `--at vcm=0.80,0.90`, and with the trim code held at 11 by the wake bench's WAKE_CODE, `--at rload=1e12`, `--at cload=1e-15` and both together) gave:
 
