@@ -275,7 +275,7 @@ Review of the macro as signed off, and of the revision after the drawn core
 
 The signed-off macro was run where the sign-off runs do not go: both ends of the trim bank, the
 four crossings, a disturbance on OUT, the regulator's own loops and a clean clone with a bare
-Python. Cases W1 to W9 were found there, and X1 to X5 in a reading of the plan's revision by a
+Python. Cases W1 to W10 were found there, and X1 to X5 in a reading of the plan's revision by a
 reviewer with no part in it. No limit was eased for any of them.
 
 .. list-table::
@@ -358,6 +358,12 @@ reviewer with no part in it. No limit was eased for any of them.
      - requirements.txt pins the packages that CI tested, and ``make python-packages``, which
        every Python target and ``.ci/run`` call, installs them where one is missing.
      - ``make wake-plot`` in a clean clone with a bare venv, recorded in the design notes
+   * - W10
+     - VCM from 100 kOhm with 1 nF, or a slow part's 27 C, 1.8 V code held at -40 C, 1.62 V,
+       fails amplitude or wake-up.
+     - medium
+     - Documents: 3 kOhm from DC; trim at the operating supply and temperature.
+     - none needed
    * - X1
      - A re-wake trigger on "amplitude below the window" fires only after the valley
        follower's droop (26 to 50 cycles) and after every ordinary kick.
