@@ -84,7 +84,7 @@ The tt corner now predicts code 12, while the ten mismatch samples run at code 1
 
 ### CI time
 
-That `.ci/run` took about 35 minutes of wall time on 8 cores with nothing else running, against the 30 minutes we aim at, and its ngspice runs took 147.2 run-minutes in all (the sum over the run folders of build/signoff, from each folder's first file to its last), against a budget of 150. The model bench at tt (14.7 minutes, nine runs in a row) and the disturb bench (10.1 minutes) are the longest runs, and the model bench ends the run. The `.ci/run` of the next commit, 3a461d0, exited 0 with SIGNOFF OPEN on the three configurations (spec 16 of 16 met on iccii_osc, ramp_ready among them), in 2319 s of wall time and about 153.9 run-minutes, both over their aims. signoff/pending lists them. One wake run on the whole macro's extraction has not been timed, since the top is not drawn yet.
+That `.ci/run` took about 35 minutes of wall time on 8 cores with nothing else running, against the 30 minutes we aim at, and its ngspice runs took 147.2 run-minutes in all (the sum over the run folders of build/signoff, from each folder's first file to its last), against a budget of 150. The model bench at tt (14.7 minutes, nine runs in a row) and the disturb bench (10.1 minutes) are the longest runs, and the model bench ends the run. The `.ci/run` of the next commit, 3a461d0, exited 0 with SIGNOFF OPEN on the three configurations (spec 16 of 16 met on iccii_osc, ramp_ready among them), in 2319 s of wall time and about 153.9 run-minutes, both over their aims. The fresh-clone `.ci/run` of commit f58f6f4, whose circuits and benches are those of 3a461d0 (only documents changed), exited 0 with the same verdicts in 3098 s of wall time on 8 cores with nothing else running and 237.8 run-minutes, counted the same way; the model bench took 20.0 minutes and the disturb bench 14.8. An earlier fresh-clone run of commit 55ca8fc, also with the same circuits, took 4604 s and 331.9 run-minutes. Since no circuit or bench changed, the longer runs come from this machine; why was not looked into. signoff/pending lists the figures over their aims. One wake run on the whole macro's extraction has not been timed, since the top is not drawn yet.
 
 ![Wake-up at tt](doc/wake_tt.png)
 
